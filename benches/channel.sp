@@ -1,0 +1,23 @@
+ALPIQ channel from a supply ramp
+.param fcode=9 qcode=7
+.include lib/fixture.spice
+
+* Supply, common mode and reference ramp up together
+Vdd vdd 0 pwl(0 0 200u {vdd})
+Vcm vcm_src 0 pwl(0 0 200u {vdd/2})
+Iref vdd iref pwl(0 0 200u 50n)
+Vin in_src vcm_src sin(0 15m 2k)
+
+.control
+set num_threads=1
+save vout vin
+
+* Start-up, then eight periods at steady state
+tran 2u 12m 0 2u
+meas tran vin_pp pp v(vin) from=8m to=12m
+meas tran vout_pp pp v(vout) from=8m to=12m
+meas tran vout_mean avg v(vout) from=8m to=12m
+let gain_db = 20*log10(vout_pp/vin_pp)
+print gain_db vout_mean
+.endc
+.end

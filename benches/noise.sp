@@ -1,0 +1,20 @@
+ALPIQ output noise at the 2 kHz code
+.param fcode=9 qcode=7
+.include lib/fixture.spice
+
+* Sources
+Vdd vdd 0 {vdd}
+Vcm vcm_src 0 {vdd/2}
+Iref vdd iref 50n
+Vin in_src 0 dc {vdd/2} ac 0
+
+.control
+set num_threads=1
+
+* Integrated from 100 Hz to 20 kHz
+noise v(vout) Vin dec 50 100 20k
+setplot noise2
+let vn_uvrms = onoise_total*1e6
+print vn_uvrms
+.endc
+.end

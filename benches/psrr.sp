@@ -1,0 +1,29 @@
+ALPIQ supply rejection at 100 Hz
+.param fcode=9 qcode=7
+.include lib/fixture.spice
+
+* Sources
+Vdd vdd 0 dc {vdd} ac 0
+Vcm vcm_src 0 {vdd/2}
+Iref vdd iref 50n
+Vin in_src 0 dc {vdd/2} ac 1
+
+.control
+set num_threads=1
+save vout
+let passband_gain = 0
+
+* Pass-band gain from the input
+ac dec 200 200 20k
+meas ac passband_db max vdb(vout)
+let const.passband_gain = passband_db
+
+* Gain from the supply at 100 Hz
+alter Vin acmag = 0
+alter Vdd acmag = 1
+ac dec 20 50 200
+meas ac supply_db find vdb(vout) at=100
+let psrr_db = const.passband_gain - supply_db
+print psrr_db
+.endc
+.end
