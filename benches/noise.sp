@@ -11,10 +11,15 @@ Vin in_src 0 dc {vdd/2} ac 0
 .control
 set num_threads=1
 
-* Integrated from 100 Hz to 20 kHz
-noise v(vout) Vin dec 50 100 20k
+* Integrate from 100 Hz to 20 kHz
+* The summary count makes ngspice keep every device's integrated share.
+noise v(vout) Vin dec 50 100 20k 100000
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 print vn_uvrms
+
+* Write the shares for the post script
+set filetype=ascii
+write noise_summary.raw
 .endc
 .end

@@ -11,15 +11,18 @@ Vin in_src 0 dc {vdd/2} ac 1
 .control
 set num_threads=1
 save vout
-let const.f0_codes = vector(16)
-let const.q_codes = vector(16)
+
+* Keep the results in the constants plot, which every analysis leaves alone
+setplot const
+let f0_codes = vector(16)
+let q_codes = vector(16)
 
 * Every Q code
 let code = 0
 while code < 16
   alterparam qcode = $&code
   reset
-  ac dec 400 100 40k
+  ac dec 200 100 40k
   meas ac peak max vdb(vout)
   let threshold = peak - 3.0103
   meas ac f_low when vdb(vout)=$&threshold rise=1
@@ -29,12 +32,18 @@ while code < 16
   let const.f0_codes[code] = f0_code
   let const.q_codes[code] = q_code
   echo "Q code $&code gives f0 $&f0_code Hz and Q $&q_code, peak $&peak dB"
+  set number = "$&code"
+  wrdata qsweep_code_$number vdb(vout)
   let code = code + 1
 end
 
 * Spread of f0 against Q code 7, and Q at the top setting
 let f0_shift_pct = 100*(vecmax(const.f0_codes) - vecmin(const.f0_codes))/const.f0_codes[7]
 let q_top = const.q_codes[0]
-print f0_shift_pct q_top
+
+* Largest departure from Q = 8/(code+1), scaled to Q at code 7
+let q_ideal = 8*const.q_codes[7]/(1 + vector(16))
+let q_law_error_pct = 100*vecmax(abs(const.q_codes/q_ideal - 1))
+print f0_shift_pct q_top q_law_error_pct
 .endc
 .end
