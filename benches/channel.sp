@@ -8,15 +8,25 @@ Vcm vcm_src 0 pwl(0 0 200u {vdd/2})
 Iref vdd iref pwl(0 0 200u 50n)
 Vin in_src vcm_src sin(0 15m 2k)
 
+* Tighten the tolerance, because at ss_cold the start-up collapses the time step at the default.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save vout vin
 
 * Start-up, then eight periods at steady state
+* A failed meas keeps its old value, so each starts at zero and is checked.
 tran 2u 12m 0 2u
+let vin_pp = 0
+let vout_pp = 0
 meas tran vin_pp pp v(vin) from=8m to=12m
 meas tran vout_pp pp v(vout) from=8m to=12m
 meas tran vout_mean avg v(vout) from=8m to=12m
+if vin_pp*vout_pp <= 0
+  echo "error: no input or output swing from 8 to 12 ms"
+  quit 1
+end
 let gain_db = 20*log10(vout_pp/vin_pp)
 print gain_db vout_mean
 .endc

@@ -13,8 +13,14 @@ set num_threads=1
 save i(vdd)
 
 * Average over the second millisecond
+* A failed meas keeps its old value, so it starts at zero and is checked.
 tran 5u 2m 0 5u
+let idd_avg = 0
 meas tran idd_avg avg i(vdd) from=1m to=2m
+if idd_avg >= 0
+  echo "error: no supply current from 1 to 2 ms"
+  quit 1
+end
 let idd_ua = -idd_avg*1e6
 print idd_ua
 .endc

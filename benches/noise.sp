@@ -13,9 +13,15 @@ set num_threads=1
 
 * Integrate from 100 Hz to 20 kHz
 * The summary count makes ngspice keep every device's integrated share.
+* A failed analysis leaves the constants plot current, so the figure starts at zero there and is checked.
+let vn_uvrms = 0
 noise v(vout) Vin dec 50 100 20k 100000
 setplot noise2
 let vn_uvrms = onoise_total*1e6
+if vn_uvrms <= 0
+  echo "error: no integrated noise"
+  quit 1
+end
 print vn_uvrms
 
 * Write the shares for the post script

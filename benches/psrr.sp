@@ -14,15 +14,26 @@ save vout
 let passband_gain = 0
 
 * Pass-band gain from the input
+* A failed meas keeps its old value, so each starts out of range and is checked.
 ac dec 200 200 20k
+let passband_db = 1000
 meas ac passband_db max vdb(vout)
+if passband_db > 100
+  echo "error: no pass-band gain"
+  quit 1
+end
 let const.passband_gain = passband_db
 
 * Gain from the supply at 100 Hz
 alter Vin acmag = 0
 alter Vdd acmag = 1
 ac dec 20 50 200
+let supply_db = 1000
 meas ac supply_db find vdb(vout) at=100
+if supply_db > 100
+  echo "error: no gain from the supply at 100 Hz"
+  quit 1
+end
 let psrr_db = const.passband_gain - supply_db
 print psrr_db
 .endc

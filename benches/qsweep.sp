@@ -18,15 +18,22 @@ let f0_codes = vector(16)
 let q_codes = vector(16)
 
 * Every Q code
+* A failed meas keeps its old value, so each starts at zero and is checked.
 let code = 0
 while code < 16
   alterparam qcode = $&code
   reset
   ac dec 200 100 40k
+  let f_low = 0
+  let f_high = 0
   meas ac peak max vdb(vout)
   let threshold = peak - 3.0103
   meas ac f_low when vdb(vout)=$&threshold rise=1
   meas ac f_high when vdb(vout)=$&threshold fall=1
+  if f_low*f_high <= 0
+    echo "error: no -3 dB points at Q code $&code"
+    quit 1
+  end
   let f0_code = sqrt(f_low*f_high)
   let q_code = f0_code/(f_high - f_low)
   let const.f0_codes[code] = f0_code

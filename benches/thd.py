@@ -10,6 +10,7 @@ FUNDAMENTAL_HZ = 2000.0
 PERIODS = 10
 HARMONICS = range(2, 10)
 POINTS_PER_PERIOD = 256
+END_S = 9e-3
 
 
 def read_waveform(path):
@@ -46,6 +47,12 @@ def harmonic_amplitudes(time, value, fundamental_hz, periods):
     return {k: spectrum[k * periods] for k in range(1, POINTS_PER_PERIOD // 2)}
 
 
+def check_complete(time, end_s=END_S):
+    """Fail on a transient that stopped before its end time."""
+    if time[-1] < end_s - 0.01 / FUNDAMENTAL_HZ:
+        raise ValueError(f"the transient stopped at {time[-1]:.4g} s, before {end_s:.4g} s")
+
+
 def thd_percent(time, value, fundamental_hz=FUNDAMENTAL_HZ, periods=PERIODS):
     amplitudes = harmonic_amplitudes(time, value, fundamental_hz, periods)
     if amplitudes[1] <= 0:
@@ -57,6 +64,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     time, value = read_waveform(os.path.join(folder, "thd_wave.txt"))
     print(f"Read {len(time)} points over {time[-1] - time[0]:.4g} s", file=sys.stderr)
+    check_complete(time)
     print(f"thd_pct = {thd_percent(time, value):.5g}")
 
 

@@ -27,6 +27,9 @@ Rtemperature temperature 0 1meg
 * place one VDTA
 Xvdta vp vn zp zn xp xn cm ibf ibs vdd 0 vdta
 
+* Lower gmin, because at ss_cold the 110 nA point does not converge with the default.
+.options gmin=1e-15
+
 .control
 set num_threads=1
 

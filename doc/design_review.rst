@@ -19,7 +19,7 @@ Findings of the first review
      - A stacked complementary FCS with cascoded outputs leaves each pair a VGS window of about 75 mV at 1.08 V, while the pair's VGS moves about 0.27 V over corners and the 64:1 bias range.
      - Blocks the design
      - Every FCS stage of ``ip/vdta.spice`` folds both pairs into cascoded branches whose fold currents are copies of the stage's own bias. The PMOS tails have no cascode, because at ss_cold and 110 nA a cascode was pushed into triode.
-     - ``vdta_dc`` prints ``vds_margin_mv``, the smallest VDS - VDSsat of the saturated devices at 1.5 nA and 110 nA in both stages (row ``vdta_headroom``). ``tune`` at ss_hot and ss_cold, ``qsweep`` at ff_hot.
+     - ``vdta_dc`` prints ``vds_margin_mv``, the smallest VDS - VDSsat of the saturated devices at 1.5 nA and 110 nA in both stages (row ``vdta_headroom``). ``tune`` at ss_hot and ``qsweep`` at ff_hot. ``tune`` at ss_cold gives no figure yet, because no operating point of the channel converges there, and stays listed.
    * - 2
      - The flipped voltage follower's input device is in triode at VCM = VDD/2, so the gain falls by 3 to 30 dB.
      - Blocks the design
@@ -64,7 +64,7 @@ Findings of the first review
      - The CI time budget left out the faults and the drawn blocks.
      - Margin
      - The planted circuit fault aims at ``bp`` at the 2 kHz code. Operating points skip gmin stepping, which cost about 18 s each.
-     - The per-bench times of each whole ``signoff run``, in ``build/signoff/alpiq/report.json``. The drawn blocks and the model are not built yet, so their share is not measured.
+     - The run folders of each whole ``signoff run`` under ``build/signoff/alpiq/spec``. On 8 cores the spec group took 23 minutes and the fault 16 s, about 138 CPU minutes in all. The benches started from a supply ramp (thd about 7 minutes a corner, channel about 5) and the failed operating points at ss_cold (about 10 minutes each) cost most. The drawn blocks and the model are not built yet, so their share is not measured.
 
 Cases of the second review
 --------------------------

@@ -95,3 +95,10 @@ def test_script_fails_on_time_that_runs_back(tmp_path):
     numpy.savetxt(tmp_path / "thd_wave.txt", numpy.column_stack([time, value]))
     result = run_script(tmp_path)
     assert result.returncode != 0
+
+
+def test_script_fails_on_transient_cut_short(tmp_path):
+    time, value = waveform({1: 15e-3}, duration=8.5e-3)
+    numpy.savetxt(tmp_path / "thd_wave.txt", numpy.column_stack([time, value]))
+    result = run_script(tmp_path)
+    assert result.returncode != 0 and "thd_pct" not in result.stdout
