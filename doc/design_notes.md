@@ -12,7 +12,7 @@ These notes keep each failure met while the first cut of the channel was designe
 
 **Output noise over the limit.** The first VDTA gave 92.8 uVrms at tt against 80. A per-device breakdown of `.noise` showed 45 % of the noise power in the PMOS reference branch of each stage (the NMOS copy of IBF and the PMOS diode). That branch feeds only the PMOS tail and the PMOS fold sources, so its noise is not cancelled by the NMOS fold sinks, and it ran at IB/2. It now runs at 2 IB with four times the gate area, which gives 67.8 uVrms at tt for about 60 nA more supply current.
 
-**No operating point at ss_cold.** At ss and 10 C or below, ngspice finds no operating point of the whole channel. Source stepping fails, and the transient start ends in a collapsed time step with NaN on every node. The channel converges at ss and 27 C and at tt and 0 C. Gmin stepping, gmin of 1e-15 and 1e-10, rshunt of 1e13 and 1e15, reltol of 1e-4, abstol of 1e-14 with vntol of 1e-7, itl4 of 100, a supply ramp in the transient start, and a bias on the idle second stage of VDTA1 were tried, and none converged. The cause is not found yet. The channel itself starts at ss_cold: from a supply ramp with reltol of 1e-4 its gain is -1.44 dB. The channel and THD benches therefore start from a supply ramp with that tolerance, and the benches that need an operating point (tune, qsweep, noise, psrr) stay open at ss_cold.
+**No operating point at ss_cold.** At ss and 10 C or below, ngspice finds no operating point of the whole channel. Source stepping fails, and the transient start ends in a collapsed time step with NaN on every node. The channel converges at ss and 27 C and at tt and 0 C. Gmin stepping, gmin of 1e-15 and 1e-10, rshunt of 1e13 and 1e15, reltol of 1e-4, abstol of 1e-14 with vntol of 1e-7, itl4 of 100, a supply ramp in the transient start, and a bias on the idle second stage of VDTA1 were tried, and none converged. The cause is not found yet. Each block converges alone at ss_cold, and so do the two DACs with the buffer, but a single VDTA biased from the f0 DAC does not, so the search goes on at that joint. The channel itself starts at ss_cold: from a supply ramp with reltol of 1e-4 its gain is -1.44 dB. The channel and THD benches therefore start from a supply ramp with that tolerance, and the benches that need an operating point (tune, qsweep, noise, psrr) stay open at ss_cold.
 
 **VDTA bench at ss_cold.** The 110 nA point of the VDTA bench did not converge at ss_cold with the default gmin of 1e-12. The bench sets gmin to 1e-15, which converges in about 20 s and is more accurate, not less.
 
