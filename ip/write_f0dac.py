@@ -2,18 +2,10 @@
 """f0 DAC netlist writer."""
 
 import pathlib
-def geo(w):
-    return f"as={w*0.34:.3g}p ad={w*0.34:.3g}p ps={2*(w+0.34):.3g}u pd={2*(w+0.34):.3g}u"
-def mos(name, d, g, s, b, typ, w, l, m=1, note=""):
-    mm = f" m={m}" if m != 1 else ""
-    line = f"X{name} {d} {g} {s} {b} sg13_lv_{typ} w={w:g}u l={l:g}u{mm} {geo(w)}"
-    return line + (f" ; {note}" if note else "")
-def nstack(prefix, top, gate, n, w, l, m, note):
-    out = []
-    nodes = [top] + [f"{prefix}{i}" for i in range(1, n)] + ["VSS"]
-    for i in range(n):
-        out.append(mos(f"{prefix.upper()}{i+1}", nodes[i], gate, nodes[i+1], "VSS", "nmos", w, l, m, note if i == 0 else ""))
-    return out
+
+from devices import mos, nstack
+
+
 def pstack(prefix, bottom, gate, m, note="", w=1, l=10):
     mid = f"{prefix}_stack"
     return [mos(f"{prefix.upper()}_TOP", mid, gate, "VDD", "VDD", "pmos", w, l, m, note),

@@ -3,21 +3,13 @@
 
 import pathlib
 import sys
+
+from devices import mos, nstack
+
 NSEG = int(sys.argv[1]) if len(sys.argv) > 1 else 15
 NW = float(sys.argv[2]) if len(sys.argv) > 2 else 0.25
 DIODE_W = float(sys.argv[3]) if len(sys.argv) > 3 else 0.585
-def geo(w):
-    return f"as={w*0.34:.3g}p ad={w*0.34:.3g}p ps={2*(w+0.34):.3g}u pd={2*(w+0.34):.3g}u"
-def mos(name, d, g, s, b, typ, w, l, m=1, note=""):
-    mm = f" m={m}" if m != 1 else ""
-    line = f"X{name} {d} {g} {s} {b} sg13_lv_{typ} w={w:g}u l={l:g}u{mm} {geo(w)}"
-    return line + (f" ; {note}" if note else "")
-def nstack(prefix, top, gate, n, w, l, m, note):
-    out = []
-    nodes = [top] + [f"{prefix}{i}" for i in range(1, n)] + ["VSS"]
-    for i in range(n):
-        out.append(mos(f"{prefix.upper()}{i+1}", nodes[i], gate, nodes[i+1], "VSS", "nmos", w, l, m, note if i == 0 else ""))
-    return out
+
 def pstack(prefix, bottom, gate, m, note="", w=0.6):
     # four 0.6/10 segments from VDD down to bottom
     nodes = ["VDD"] + [f"{prefix}_stack{i}" for i in range(1, 4)] + [bottom]
