@@ -2,7 +2,7 @@
 
 ALPIQ is a microwatt band-pass biquad for one channel of a hearing-aid or acoustic-sensing chip on IHP SG13G2. Its centre frequency is set by a 6-bit code and its Q by a 4-bit code, and retuning Q leaves f0 in place. The filter is built from two voltage differencing transconductance amplifiers (VDTAs) and two grounded 20 pF MIM capacitors, with weak-inversion floating current sources biased from nanoampere current DACs. The whole channel draws about 0.6 uA from 1.2 V.
 
-The circuit follows the VDTA band-pass biquad of "Electronically Tunable Resistorless Mixed Mode Biquad Filters" (Yeşil and Kaçar, Radioengineering, 2013), Section 2, eq. 8 to 10, with the input on V2. The parasitic analysis of "Tunable Universal Filter with Current Follower and Transconductance Amplifiers and Study of Parasitic Influences", Sections 5 and 6, is the reason both floating-current-source outputs are cascoded: output conductance at the integrating nodes would otherwise pull f0 and Q.
+The circuit follows the VDTA band-pass biquad of "Electronically Tunable Resistorless Mixed Mode Biquad Filters" (Yeşil and Kaçar, Radioengineering, 2013), Section 2, eq. 8 to 10, with the input on V2. The parasitic analysis of "Tunable Universal Filter with Current Follower and Transconductance Amplifiers and Study of Parasitic Influences" (Jeřábek, Šotner and Vrba, Journal of Electrical Engineering, 2011), Sections 5 and 6, is the reason both floating-current-source outputs are cascoded: output conductance at the integrating nodes would otherwise pull f0 and Q.
 
 ## Block diagram
 
