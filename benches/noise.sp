@@ -13,7 +13,7 @@ set num_threads=1
 
 * Integrate from 100 Hz to 20 kHz
 * The summary count makes ngspice keep every device's integrated share.
-* A failed analysis leaves the constants plot current, so the figure starts at zero there and is checked.
+* A failed analysis leaves the earlier plot current, so the figure starts at zero there and is checked.
 let vn_uvrms = 0
 noise v(vout) Vin dec 50 100 20k 100000
 setplot noise2

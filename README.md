@@ -1,6 +1,6 @@
 # ALPIQ
 
-ALPIQ is a microwatt band-pass biquad for one channel of a hearing-aid or acoustic-sensing chip on IHP SG13G2. Its centre frequency is set by a 6-bit code and its Q by a 4-bit code, and retuning Q leaves f0 in place. The filter is built from two voltage differencing transconductance amplifiers (VDTAs) and two grounded 20 pF MIM capacitors, with weak-inversion floating current sources biased from nanoampere current DACs. The whole channel draws about 0.6 uA from 1.2 V.
+ALPIQ is a microwatt band-pass biquad for one channel of a hearing-aid or acoustic-sensing chip on IHP SG13G2. Its centre frequency is set by a 6-bit code and its Q by a 4-bit code, and retuning Q leaves f0 in place. The filter is built from two voltage differencing transconductance amplifiers (VDTAs) and two grounded 20 pF MIM capacitors, with weak-inversion floating current sources biased from nanoampere current DACs. The whole channel draws 0.62 uA from 1.2 V at tt (schematic, from the signoff run under Results).
 
 The circuit follows the VDTA band-pass biquad of "Electronically Tunable Resistorless Mixed Mode Biquad Filters" (Yeşil and Kaçar, Radioengineering, 2013), Section 2, eq. 8 to 10, with the input on V2. The parasitic analysis of "Tunable Universal Filter with Current Follower and Transconductance Amplifiers and Study of Parasitic Influences" (Jeřábek, Šotner and Vrba, Journal of Electrical Engineering, 2011), Sections 5 and 6, is the reason both floating-current-source outputs are cascoded: output conductance at the integrating nodes would otherwise pull f0 and Q.
 
@@ -45,7 +45,7 @@ Each gm is IB/(2 n UT) in weak inversion, so f0 follows the f0 DAC's current and
 
 ## Codes
 
-f0 is linear in the f0 code, f0 = (F+1) x 198 Hz at tt, and F = 9 is the 2 kHz code. Code 0 keeps one unit on, so the channel is never dead. Q = 8/(Q+1) for Q codes 0 to 15 (Q = 8 at code 0, Q = 1 at code 7, Q = 0.5 at code 15), independent of F to first order. The peak gain equals Q.
+f0 is linear in the f0 code, f0 = (F+1) x 198 Hz at tt (schematic, the tune and bp benches of the signoff run under Results), and F = 9 is the 2 kHz code. Code 0 keeps one unit on, so the channel is never dead. Q = 8/(Q+1) for Q codes 0 to 15 (Q = 8 at code 0, Q = 1 at code 7, Q = 0.5 at code 15), independent of F to first order. The peak gain equals Q.
 
 The damping stage is sized for 1.5 to 110 nA. Codes with (F+1)(Q+1) below 8 or above 512 put its current outside that range, where its diodes and headroom are not guaranteed at the corners. Every Q code is inside the range at the 2 kHz code, and Q code 7 is inside it at every f0 code.
 

@@ -1,6 +1,6 @@
 # ALPIQ design notes
 
-These notes keep each failure met while the first cut of the channel was designed, with its cause and the fix that stands in the netlists. Figures are from the schematic at tt unless a corner is named.
+These notes keep each failure met while the first cut of the channel was designed, with its cause and the fix that stands in the netlists. Figures are from the schematic, made by `signoff sim signoff/alpiq.toml BENCH --corner CORNER` with the bench that the note names, at tt unless a corner is named.
 
 ## Channel
 
