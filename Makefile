@@ -2,26 +2,84 @@
 
 CONFIG ?= signoff/alpiq.toml
 CORNER ?= tt
-BENCHES = bp channel tune qsweep thd noise idd buffer_loop psrr dac_codes vdta_dc buffer_dc
+SAMPLES ?= 0
+JOBS ?= 1
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+PIP = python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore --no-cache-dir
 
-.PHONY: all test signoff plots $(BENCHES)
+BENCHES = bp channel tune qsweep qsweep_mismatch thd noise idd buffer_loop psrr dac_codes buffer_dc
+CROSSING_BENCHES = bp tune dac_codes buffer_dc buffer_loop
+CROSSING_CORNERS = ff_hot_low_supply ss_cold_high_supply ss_cold_fast_passives ff_hot_slow_passives
+WRITERS = ip/write_f0dac.py ip/write_qdac.py ip/write_vdta.py benches/write_dac_codes.py
+
+.PHONY: all test generate layout signoff plots crossings continuation-check gate-leakage dynamic-range \
+	$(BENCHES) vdta_dc vdta_gm cint_value
 
 all: bp
 
 # One bench at one corner
+# SAMPLES=30 adds the mismatch samples of a row that has them, JOBS the cores they share.
 $(BENCHES):
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS)
+
+vdta_dc:
+	signoff sim signoff/vdta_bias.toml $@ --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS)
+
+vdta_gm:
+	signoff sim signoff/vdta_first.toml $@ --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS)
+
+cint_value:
+	signoff sim signoff/cint.toml $@ --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS)
 
 # Measurement scripts
 test:
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PIP) -r requirements.txt
 	python3 -m pytest -v tests
 
-# Every row at every corner
-signoff:
-	signoff run $(CONFIG)
+# Generated netlists into build/generated, which signoff holds equal to the committed ones
+generate:
+	for writer in $(WRITERS); do python3 $$writer build/generated || exit 1; done
 
-# Datasheet plot from the last signoff run
+# Drawn cells into build/gds
+layout:
+	@test -n "$(LAYOUT_PYTHON)" || { echo "layout: PYTHON_EXE is not set (a Python with the klayout module)" >&2; exit 1; }
+	for script in layout/cint.py layout/vdta.py; do $(LAYOUT_PYTHON) $$script || exit 1; done
+
+# Every configuration, as CI runs it
+signoff: generate layout
+	status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+# Datasheet plots from the last signoff run
 plots:
-	python3 -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	$(PIP) -r doc/requirements.txt
 	python3 doc/plots.py
+
+# Shortest block benches at the crossings of the corner ranges, outside CI
+crossings: generate layout
+	for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$$bench.$$corner; \
+		done; \
+		signoff sim runs/crossings.toml vdta_dc --corner $$corner --samples 0 -j 1 --schematic --out build/crossings/vdta_dc.$$corner; \
+	done
+
+# Plain operating point against the continuation at tt and ff_cold, outside CI
+continuation-check:
+	for corner in tt ff_cold; do \
+		for bench in bp_plain bp_continued noise_plain noise_continued; do \
+			signoff sim runs/plain_op.toml $$bench --corner $$corner --samples 0 -j 1 --out build/plain_op/$$bench.$$corner; \
+		done; \
+	done
+
+# Gate leakage of a VDTA bias line at every corner, outside CI
+gate-leakage:
+	for corner in tt ss_hot ff_cold ss_cold ff_hot; do \
+		signoff sim runs/gate_leakage.toml gate_leakage --corner $$corner --samples 0 -j 1 --out build/gate_leakage/$$corner; \
+	done
+
+# Input at 1 % THD and dynamic range at one corner, a stretch row outside CI
+dynamic-range:
+	signoff sim runs/dynamic_range.toml thd_amplitude --corner $(CORNER) --samples 0 -j 1

@@ -1,33 +1,77 @@
-buffer operating point and gain at 2 kHz
-VDD vdd 0 {vdd}
-VSUPPLY vdd vdd_cell 0
+ALPIQ buffer operating point and gain at 2 kHz
+Vdd vdd 0 {vdd}
+Vsupply vdd vdd_cell 0
 
-* input node at VCM
-VCM cm 0 dc {vdd/2} ac 1
-RIN cm in 10k
-CIN in 0 20p
+* Step the input around common mode
+Vcm cm_mid 0 dc {vdd/2}
+Vstep cm cm_mid dc 0 ac 1
+Rin cm in 10k
+Cin in 0 20p
 
-* bias current from the DAC
-IBIAS vdd ib 25n
-RBIAS vdd ib 1g
-CBIAS vdd ib 1p
+* Bias the buffer as the DAC does
+Ibias vdd ib 25n
+Rbias vdd ib 1g
+Cbias vdd ib 1p
 
-* buffer with its loop closed
-XBUF in out ib loop loop vdd_cell 0 fvf_buffer
-XLOAD out 0 cap_cmim w=36.5u l=36.5u
+* Close the buffer's loop
+Xbuffer in out ib xd xd vdd_cell 0 fvf_buffer
+
+* Load the output with the next stage and the wires
+Xload out 0 cap_cmim w=36.5u l=36.5u
+Xwire_out out 0 cparasitic c=30f
+Xwire_xd xd 0 cparasitic c=10f
 
 .control
 set num_threads=1
-op
-let xd_minus_out = v(loop)-v(out)
-let idd = i(VSUPPLY)*1e9
-let ib_vgs = v(ib)*1e3
-echo "xd_minus_out_v = $&xd_minus_out"
-echo "out_v = $&v(out)"
-echo "idd_na = $&idd"
-echo "ib_vgs_mv = $&ib_vgs"
-ac lin 1 2k 2k
-let gain = db(v(out)/v(in))
-echo "gain_2k_db = $&gain"
+
+* Step the input over the range that bp reaches
+* A failed analysis leaves the earlier plot current, so every plot goes first,
+* and the figures live in the constants plot, which destroy leaves alone.
+set steps = ( low mid high )
+set offsets = ( -0.12 0 0.12 )
+setplot const
+let output_level = 0
+let input_level = 0
+let headroom = 0
+let smallest_headroom = 1e9
+let gain_2k_db = -1000
+foreach step 1 2 3
+  alter vstep dc = $offsets[$step]
+
+  * Measure the headroom
+  destroy all
+  let const.output_level = 0
+  let const.input_level = 0
+  op
+  let const.output_level = v(out)
+  let const.input_level = v(in)
+  if const.output_level le 0.05 or const.output_level ge const.input_level
+    echo "error: no buffer operating point at the $steps[$step] step"
+    quit 1
+  end
+  let const.headroom = v(xd) - v(out)
+  echo "xd_minus_out_$steps[$step]_v = $&const.headroom"
+  if const.headroom lt const.smallest_headroom
+    let const.smallest_headroom = const.headroom
+  end
+
+  * Measure the rest at common mode
+  if $step = 2
+    let idd = i(vsupply)*1e9
+    let ib_vgs = v(ib)*1e3
+    echo "out_v = $&const.output_level"
+    echo "idd_na = $&idd"
+    echo "ib_vgs_mv = $&ib_vgs"
+    destroy all
+    ac lin 1 2k 2k
+    let const.gain_2k_db = db(v(out)/v(in))
+  end
+end
+if const.gain_2k_db lt -500
+  echo "error: no gain at 2 kHz"
+  quit 1
+end
+echo "gain_2k_db = $&const.gain_2k_db"
+echo "xd_minus_out_v = $&const.smallest_headroom"
 .endc
 .end

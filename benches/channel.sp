@@ -9,9 +9,10 @@ Vin in_src vcm_src sin(0 15m 2k)
 set num_threads=1
 save vout vin
 
-* Start-up, then eight periods at steady state
+* Start up, then measure eight periods at steady state
+* The time step is held to 1 us, because at ss_cold a 2 us step collapsed during the start-up.
 * A failed meas keeps its old value, so each starts at zero and is checked.
-tran 2u 12m 0 2u
+tran 1u 12m 0 1u
 let vin_pp = 0
 let vout_pp = 0
 meas tran vin_pp pp v(vin) from=8m to=12m

@@ -2,7 +2,7 @@ ALPIQ supply current at the 2 kHz code
 .param fcode=9 qcode=7
 .include lib/fixture.spice
 
-* Sources
+* Drive the channel
 Vdd vdd 0 {vdd}
 Vcm vcm_src 0 {vdd/2}
 Iref vdd iref 50n

@@ -8,8 +8,8 @@ import sys
 
 # Groups by device path
 GROUPS = {
-    "fold": re.compile(r"\.x(first|second)_fold_"),
-    "reference": re.compile(r"\.x(first|second)_(ref_|diode_p)"),
+    "fold": re.compile(r"\.xfold_"),
+    "reference": re.compile(r"\.x(ref_|diode_p)"),
     "buffer": re.compile(r"\.xbuffer\.|\.xf0dac\.xbuf"),
 }
 
@@ -79,13 +79,27 @@ def shares(pairs):
     return total, {group: 100 * value / power_all for group, value in power.items()}
 
 
+def present(pairs):
+    """Groups that hold at least one noise source."""
+    found = set()
+    for name, _ in pairs:
+        match = SOURCE.match(name.removeprefix("v(").removesuffix(")"))
+        if match:
+            found |= {group for group, pattern in GROUPS.items() if pattern.search("." + match["device"])}
+    return found
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     pairs = read_ascii_raw(os.path.join(folder, "noise_summary.raw"))
     total, percent = shares(pairs)
     print(f"Read {len(pairs)} noise vectors, {total * 1e6:.4g} uVrms in all", file=sys.stderr)
     for group, value in percent.items():
-        print(f"{group}_share_pct = {value:.4g}")
+        if group in present(pairs):
+            print(f"{group}_share_pct = {value:.4g}")
+        else:
+            # An extracted cell renumbers its devices, so its groups cannot be told apart.
+            print(f"note: no device of group {group}, so no share is printed", file=sys.stderr)
 
 
 if __name__ == "__main__":

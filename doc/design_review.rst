@@ -83,3 +83,131 @@ Cases of the second review
      - Misses a fault
      - A DAC bench steps both DACs through all their codes and holds every output to (F+1) Iu and IF (Q+1)/8. With F1 and F4 swapped it gives 14 LSB of error, and with Q0 and Q2 swapped 3.1 LSB. The Q sweep also judges Q at every code against 8/(code+1). The model, when built, must take the DAC current at every code, not at three.
      - ``dac_codes`` (rows ``f0dac_linearity`` and ``qdac_linearity``, at most 0.5 LSB), ``qsweep`` (row ``q_law``, at most 10 %). The model's part is listed in ``signoff/pending``.
+
+Repairs after the review of the first landing
+---------------------------------------------
+
+The first whole channel was run on a clean clone, read as a designer would, and run at cases that no bench measured. Each repair below names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No operating point of the channel at ss_cold, so f0_low, f0_high, q_sweep_f0_shift, q_top, q_law and noise had no figure there.
+     - Misses rows
+     - VDTA1 is the one-stage cell ``vdta_first``. Every bench that needs an operating point reaches it by continuation (``benches/continuation.py``): the typical models at 27 C, then the corner's models at 27 C, then the corner, each step started from every node voltage of the last as ``.nodeset`` lines, at every corner alike. A dead or runaway state (VOUT not 0.05 to 0.4 V below VCM, or bp more than 50 mV from VCM) fails the bench. The design notes give the cases that failed on the way.
+     - ``bp``, ``tune``, ``qsweep``, ``qsweep_mismatch``, ``noise`` and ``psrr`` at all five corners in ``signoff run signoff/alpiq.toml``. ``make continuation-check`` runs ``bp`` and ``noise`` both ways at tt and ff_cold (``runs/plain_op.toml``).
+   * - 2
+     - The measurements inside the benches' control blocks had no tests.
+     - Misses a fault
+     - The -3 dB search, the Q law, the Tian loop gain and crossover and the DAC INL moved into ``benches/measure.py``, which the benches run on the tables that their decks write.
+     - ``tests/test_measure.py`` with known-answer cases in ``tests/cases/``: an RLC band-pass of known f0 and Q, a two-pole loop of known phase margin with a flipped sign that must fail, and DAC tables with one planted 1 LSB error.
+   * - 3
+     - CI built nothing from source, ``write_qdac.py`` had command-line knobs, and ``ip/vdta.spice`` typed out one segment 464 times.
+     - Misses a fault
+     - ``.ci/run`` runs every writer into ``build/generated`` (``make generate``) and both layout scripts into ``build/gds`` (``make layout``). ``write_qdac.py`` has no arguments but the output folder. ``ip/write_vdta.py`` writes ``vdta_first`` with its mirrors as repeated instances of two fixed strip subcircuits (``nstrip32``, ``nstrip24``), each the drawn strip; the diodes' VGS was measured again at the new width.
+     - Four ``[[rebuilt]]`` entries in ``signoff/alpiq.toml`` hold ``ip/f0dac.spice``, ``ip/qdac.spice``, ``ip/vdta_first.spice`` and ``benches/dac_codes.sp`` equal to the fresh build. ``vdta_dc`` prints ``diode_vgs_ut``.
+   * - 4
+     - ``first_fold_p_plus`` had 4.84 UT of source-drain voltage at tt and 4.53 UT at ff_cold against a comment of 5 UT, and the PMOS diode read 4.2 UT at ff_hot.
+     - Misses a row
+     - The PMOS mirror fingers are 0.4/10 um (from 1.2/10) and the cascode diode 0.5/20 um (from 0.5/10), which lifts the PMOS diode to 5.14 UT at ff_hot and the fold source to 5.22 UT at ff_cold. The comments give these figures.
+     - ``vdta_dc`` in ``signoff/vdta_bias.toml`` now includes both PMOS diodes in ``diode_vgs_ut`` (row ``vdta_diode_bias``, at least 5 UT) and prints ``fold_source_ut``.
+   * - 5
+     - ``dac_codes`` loaded the DAC outputs with stand-in diodes, 0.464 V against 0.532 V of the real IBF at 104 nA at ss_cold.
+     - Misses a row
+     - The DAC outputs drive three ``vdta_first`` bias inputs and the buffer, as in the channel.
+     - ``dac_codes`` (rows ``f0dac_linearity`` and ``qdac_linearity``).
+   * - 6
+     - ``buffer_loop`` and ``buffer_dc`` held the input at VCM without the channel's XD and VOUT wire loads, while bp swings about 0.12 V either side at 30 mVpp and Q code 0.
+     - Misses a row
+     - Both step the input to VCM - 0.12 V, VCM and VCM + 0.12 V with 10 fF on XD and 30 fF plus the 2 pF load on VOUT, and print the worst step.
+     - ``buffer_loop`` (row ``buffer_phase_margin``) and ``buffer_dc`` (row ``buffer_headroom``).
+   * - 7
+     - The README gave VOUT as VCM - 0.25 V and said that the peak gain equals Q at VOUT.
+     - Misleads a user
+     - The README gives VOUT 0.14 to 0.23 V below VCM and the peak gain equal to Q at bp, with the buffer's loss after it.
+     - The README's tables, from ``channel`` (``vout_mean``) and ``bp``.
+   * - 8
+     - ``make bp`` also ran 30 mismatch samples on every core, which the README did not say, and the Makefile's pip call lacked the flag of ``.ci/run``.
+     - Misleads a user
+     - ``SAMPLES`` (default 0) and ``JOBS`` (default 1) in the Makefile. The README says what each command runs, how long it takes and what must be installed.
+     - The README's section on using the project.
+   * - 9
+     - ``buffer_loop.sp`` and ``buffer_dc.sp`` differed in case and wording from the other benches, and ``vdta_dc.sp`` printed "ABORT:" and explained its method in seven lines.
+     - Style
+     - Matched to the other benches. The method of ``vdta_dc`` is in the design notes.
+     - Reading the benches.
+   * - 10
+     - Step labels were noun phrases, and the f0 DAC called its unit count a trim count, though the design has no trim.
+     - Style
+     - Step labels are short verb phrases, and the count's label says that it sets the unit current.
+     - Reading the benches and ``ip/write_f0dac.py``.
+   * - 11
+     - gmin moved the bias of every analysis after the first by 3.3 % at F = 0.
+     - Misses a row's accuracy
+     - ``gmin=1e-14`` and ``abstol=1e-14`` in the ``[spice]`` options of every configuration that simulates the channel. The design notes give each bias line's gate leakage at each corner.
+     - ``make gate-leakage`` (``runs/gate_leakage.toml``) prints the leakage of a bias line in the first analysis and in a later one at every corner.
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - VDTA1's idle second stage had nodes held only by leakage.
+     - Misses rows
+     - VDTA1 is the one-stage cell ``vdta_first``; VDTA2 is two instances of it (``ip/vdta.spice``). The rest of ss_cold is reached by continuation.
+     - Repair 1 above.
+   * - 12
+     - gmin moved the bias of every analysis after the first.
+     - Misses a row's accuracy
+     - Repair 11 above. The strips did not lower the gate count on each bias line: 23 strips of 32 segments (736 gates) hang on IBF, because unequal strips do not mirror by their width. The measured share is in the design notes.
+     - ``make gate-leakage``.
+   * - 13
+     - Dynamic range below the stretch row.
+     - Stretch row
+     - The input stages were decided before drawing: the design notes give the multi-tanh attempt and its figures.
+     - ``make dynamic-range`` (``runs/dynamic_range.toml``, outside CI).
+   * - 14
+     - Interdigitated stacks could not match the schematic in LVS.
+     - Blocks LVS
+     - Each stack is one active strip, drawn as the schematic's strip subcircuit; mirrors repeat the strip side by side in a symmetric order, and the input pairs are split in two a side for a common-centroid row with dummies.
+     - ``signoff run signoff/vdta_first.toml`` (LVS match).
+   * - 15
+     - A block bench that probes device quantities fails on an extracted cell.
+     - Blocks CI
+     - ``vdta_dc`` lives in ``signoff/vdta_bias.toml``, a configuration of kind models without layout keys.
+     - ``signoff run signoff/vdta_bias.toml``.
+   * - 16
+     - A drawn VDTA1 with a different cell would be left undrawn.
+     - Misses the extracted rows
+     - One drawn leaf, ``vdta_first``, serves all three stages, so every stage of the channel simulates from the extracted cell.
+     - ``signoff run signoff/alpiq.toml`` (the channel's rows on the extracted ``vdta_first`` and ``cint``).
+   * - 17
+     - A capacitor row of 2 % fails at the cap corners.
+     - Blocks the capacitor's configuration
+     - Tight at tt only, 18 to 22 pF at every corner. Because the cap corner takes the whole band, the array is sized so that MIM and wiring make 20.00 pF at tt.
+     - ``signoff run signoff/cint.toml`` (rows ``cint_value_typical`` and ``cint_value``).
+   * - 18
+     - signoff's LVS is not KLayout's.
+     - Misses a requirement
+     - ``layout/klayout_lvs.py`` runs the kit's KLayout LVS deck. signoff refuses it as a command bench, so ``.ci/run`` runs it on both cells and fails on a mismatch, and a pending row that starts with 'tool:' says why.
+     - ``.ci/run`` and ``signoff/pending``.
+   * - 19
+     - A layout fault in the capacitor's ties is caught by nothing.
+     - Misses the layout fault
+     - The planted layout fault exchanges the capacitor's plates.
+     - The ``[[fault]]`` of ``signoff/cint.toml``, caught by LVS.

@@ -15,8 +15,8 @@ CODES = range(16)
 
 
 def read_curve(path):
-    """Return frequency and gain in dB from an ngspice wrdata file."""
-    data = np.loadtxt(path, ndmin=2)
+    """Return frequency and gain in dB from an ngspice wrdata file with a row of names."""
+    data = np.loadtxt(path, ndmin=2, skiprows=1)
     if data.shape[0] < 10 or data.shape[1] < 2:
         raise ValueError(f"{path}: too few points or columns")
     return data[:, 0], data[:, 1]
@@ -38,7 +38,7 @@ def plot_qsweep(run_folder, corner, output):
     axes.set_ylim(-40, 20)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("VOUT/VIN (dB)")
-    axes.set_title(f"Q codes 0 to 15 at the 2 kHz code, {corner} (schematic)")
+    axes.set_title(f"Q codes 0 to 15 at the 2 kHz code, {corner} (extracted VDTA and capacitor)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()

@@ -1,5 +1,7 @@
 * ALPIQ band-pass channel
 
+.include vdta.spice
+
 .subckt alpiq_channel VIN VOUT VCM IREF F5 F4 F3 F2 F1 F0 Q3 Q2 Q1 Q0 VDD VSS
 
 * Bias currents
@@ -8,7 +10,7 @@ Xqdac  ifq Q3 Q2 Q1 Q0 ibs2 VDD VSS qdac
 
 * Integrator from bp to lp
 * The unused outputs of both VDTAs go to VCM, because a floating output drives its cascodes out of saturation.
-Xvdta1 VCM bp lp VCM VCM VCM VCM ibf1 VSS VDD VSS vdta
+Xvdta1 VCM bp lp VCM ibf1 VDD VSS vdta_first
 Xc1    lp VSS cint
 
 * Integrator from lp and VIN to bp, damped by its second stage
@@ -18,13 +20,9 @@ Xc2    bp VSS cint
 * Output buffer
 Xbuffer bp VOUT ibuf xd xd VDD VSS fvf_buffer
 
-* Estimated wire loads
-XWlp   lp   VSS cparasitic c=60f
-XWbp   bp   VSS cparasitic c=80f
-XWibf1 ibf1 VSS cparasitic c=40f
-XWibf2 ibf2 VSS cparasitic c=40f
+* Estimate the wire loads
+* The extracted VDTA and capacitor hold the wiring of lp, bp and the VDTA bias lines.
 XWifq  ifq  VSS cparasitic c=20f
-XWibs2 ibs2 VSS cparasitic c=20f
 XWibuf ibuf VSS cparasitic c=40f
 XWxd   xd   VSS cparasitic c=10f
 XWout  VOUT VSS cparasitic c=30f

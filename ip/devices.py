@@ -6,9 +6,10 @@ def geometry(w):
     return f"as={w*0.34:.3g}p ad={w*0.34:.3g}p ps={2*(w+0.34):.3g}u pd={2*(w+0.34):.3g}u"
 
 
-def mos(name, d, g, s, b, typ, w, l, m=1, note=""):
+def mos(name, d, g, s, b, typ, w, l, m=1, note="", fingers=1):
     mm = f" m={m}" if m != 1 else ""
-    line = f"X{name} {d} {g} {s} {b} sg13_lv_{typ} w={w:g}u l={l:g}u{mm} {geometry(w)}"
+    ng = f" ng={fingers}" if fingers != 1 else ""
+    line = f"X{name} {d} {g} {s} {b} sg13_lv_{typ} w={w:g}u l={l:g}u{ng}{mm} {geometry(w / fingers)}"
     return line + (f" ; {note}" if note else "")
 
 

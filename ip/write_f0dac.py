@@ -2,6 +2,7 @@
 """f0 DAC netlist writer."""
 
 import pathlib
+import sys
 
 from devices import mos, nstack
 
@@ -27,7 +28,7 @@ L.append("")
 L.append("* Unit bias diode")
 L.append("* Iu is IREF x 3/4 divided by the m of this pair. The 23 gives 1.69 nA at tt, which puts")
 L.append("* the 2 kHz code near 1.98 kHz with the measured slope factor. Retune by this count (4 % a step).")
-L += pstack("unit_diode", "pbias", "pbias", 23, "trim count")
+L += pstack("unit_diode", "pbias", "pbias", 23, "sets the unit current")
 L.append("")
 L.append("* Buffer bias branch")
 L += nstack("bufn", "buf_bias", "IREF", 12, 1.5, 10, 1, "one stack, 12.5 nA")
@@ -60,5 +61,8 @@ for out in ["IBF1", "IBF2", "IFQ"]:
         L.append(mos(f"{o.upper()}_CLAMP{n}", "VSS", f"select{k}", f"{o}_tee{n}", "VDD", "pmos", 0.15, 0.13))
 L.append("")
 L.append(".ends f0dac")
-pathlib.Path(__file__).with_name("f0dac.spice").write_text("\n".join(L) + "\n")
+# Write beside this script, or into the folder given
+folder = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).parent
+folder.mkdir(parents=True, exist_ok=True)
+(folder / "f0dac.spice").write_text("\n".join(L) + "\n")
 print(f"Wrote {len(L)} lines")

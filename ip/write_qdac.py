@@ -6,9 +6,9 @@ import sys
 
 from devices import mos, nstack
 
-NSEG = int(sys.argv[1]) if len(sys.argv) > 1 else 15
-NW = float(sys.argv[2]) if len(sys.argv) > 2 else 0.25
-DIODE_W = float(sys.argv[3]) if len(sys.argv) > 3 else 0.585
+NSEG = 15
+NW = 0.25
+DIODE_W = 0.585
 
 def pstack(prefix, bottom, gate, m, note="", w=0.6):
     # four 0.6/10 segments from VDD down to bottom
@@ -62,5 +62,8 @@ for k in range(4):
     L.append(mos(f"CLAMP{n}", "VSS", f"select{k}", f"tee{n}", "VDD", "pmos", 0.15, 0.13))
 L.append("")
 L.append(".ends qdac")
-pathlib.Path(__file__).with_name("qdac.spice").write_text("\n".join(L) + "\n")
+# Write beside this script, or into the folder given
+folder = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).parent
+folder.mkdir(parents=True, exist_ok=True)
+(folder / "qdac.spice").write_text("\n".join(L) + "\n")
 print(f"Wrote {len(L)} lines")

@@ -13,11 +13,11 @@ import noise_shares  # noqa: E402
 
 SCRIPT = pathlib.Path(__file__).parents[1] / "benches" / "noise_shares.py"
 
-FOLD = "n.xdut.xvdta2.xfirst_fold_p_plus.nsg13_lv_pmos"
+FOLD = "n.xdut.xvdta2.xfirst.xfold_p_plus.nsg13_lv_pmos"
 BUFFER = "n.xdut.xbuffer.xinput.nsg13_lv_nmos"
 DAC_BUFFER = "n.xdut.xf0dac.xbufn3.nsg13_lv_nmos"
-REFERENCE = "n.xdut.xvdta1.xfirst_ref_7.nsg13_lv_nmos"
-PAIR = "n.xdut.xvdta1.xfirst_pair_n_plus.nsg13_lv_nmos"
+REFERENCE = "n.xdut.xvdta1.xref_7.xm1.nsg13_lv_nmos"
+PAIR = "n.xdut.xvdta1.xpair_n_plus_a.nsg13_lv_nmos"
 
 
 def raw_text(entries, total=None):
@@ -101,6 +101,7 @@ def test_script_prints_figures_and_fails_without_file(tmp_path):
     assert result.returncode == 0
     assert "fold_share_pct = 36" in result.stdout
     assert "buffer_share_pct = 64" in result.stdout
+    assert "reference_share_pct" not in result.stdout
     (tmp_path / "noise_summary.raw").unlink()
     result = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
     assert result.returncode != 0

@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""Operating point by continuation from 27 C.
+
+usage: continuation.py DECK [--alive EXPRESSION:LOW:HIGH]... [--case LABEL:NAME=VALUE,...]... [POST ...]
+
+Solves DECK's circuit with the typical models at 27 C, then at the corner's
+models at 27 C from that solution, each time writing every node voltage as a
+.nodeset for the next, and then runs DECK itself at the corner from the last.
+Each --case runs both steps again with the deck's .param values replaced, and
+sets the control variable "case" to LABEL, for the deck's file names.
+Each --alive bounds an expression of node voltages in both solutions, so that
+a dead state fails; without one, the channel's VOUT and bp levels are checked.
+POST, if given, runs last in the same folder, as a bench's post script.
+Both simulations use $SIGNOFF_HEADER and $SIGNOFF_NETLIST and work in
+$SIGNOFF_DIR. Figures are printed as "name = number"; any failure exits 1.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# Live channel: VOUT sits 0.14 to 0.23 V below VCM and bp within millivolts of VCM.
+# A transient start that ends in a dead state leaves every node near 0 V.
+CHANNEL_ALIVE = [("v(vcm)-v(vout)", 0.05, 0.4), ("abs(v(xdut.bp)-v(vcm))", 0.0, 0.05)]
+
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+PARAMETER = re.compile(r"^\s*\.param\s", re.IGNORECASE)
+
+# Corner sections of the kit's model libraries and their typical ones
+TYPICAL_SECTION = re.compile(r"(?<=\s)(mos|res|cap|hbt|dio)_(?:ss|ff|sf|fs|wcs|bcs)\b", re.IGNORECASE)
+TYPICAL = {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "dio": "dio_tt"}
+
+
+class ContinuationError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ContinuationError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def text_of(value):
+    """A signoff variable that names a file, or holds the text itself."""
+    path = Path(value)
+    if "\n" not in value and path.is_file():
+        return path.read_text()
+    return value
+
+
+def flatten(path, seen=()):
+    """Lines of a deck with its includes inlined, paths relative to each file."""
+    path = path.resolve()
+    if path in seen:
+        raise ContinuationError(f"{path}: included twice")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            lines += flatten(path.parent / match.group(1).strip("\"'"), seen + (path,))
+        else:
+            lines.append(line)
+    return lines
+
+
+def split_deck(path):
+    """Title, circuit lines and control lines of a deck."""
+    lines = flatten(path)
+    title, circuit, control = lines[0], [], []
+    inside = False
+    for line in lines[1:]:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif word == ".end":
+            continue
+        elif inside:
+            control.append(line)
+        else:
+            circuit.append(line)
+    if not control:
+        raise ContinuationError(f"{path}: no control block")
+    return title, circuit, control
+
+
+def parse_case(text):
+    """LABEL:NAME=VALUE,... as a label and its parameters."""
+    label, _, assignments = text.partition(":")
+    values = {}
+    for assignment in filter(None, assignments.split(",")):
+        name, equals, value = assignment.partition("=")
+        if not equals or not name.strip() or not value.strip():
+            raise ContinuationError(f"case {text!r}: write LABEL:NAME=VALUE,...")
+        values[name.strip().lower()] = value.strip()
+    if not re.fullmatch(r"[a-z0-9_]+", label) or not values:
+        raise ContinuationError(f"case {text!r}: write LABEL:NAME=VALUE,...")
+    return label, values
+
+
+def with_parameters(circuit, values):
+    """Circuit lines with the given .param values replaced, each exactly once."""
+    replaced = set()
+    lines = []
+    for line in circuit:
+        if PARAMETER.match(line):
+            for name, value in values.items():
+                pattern = re.compile(rf"(?<![\w.]){name}\s*=\s*[^\s=]+", re.IGNORECASE)
+                line, count = pattern.subn(f"{name}={value}", line)
+                if count:
+                    replaced.add(name)
+        lines.append(line)
+    missing = set(values) - replaced
+    if missing:
+        raise ContinuationError(f"no .param line sets {', '.join(sorted(missing))}")
+    return lines
+
+
+def header_at(header, temperature):
+    """The corner's header with its temperature replaced."""
+    if temperature is None:
+        return header
+    lines, found = [], False
+    for line in header.splitlines():
+        if line.strip().lower().startswith(".temp"):
+            line, found = f".temp {temperature}", True
+        lines.append(line)
+    if not found:
+        raise ContinuationError("the header has no .temp line")
+    return "\n".join(lines)
+
+
+def simulate(name, text, folder):
+    """Run one deck in batch mode and return its output."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        tail = "\n".join(output.splitlines()[-15:])
+        raise ContinuationError(f"{name} deck failed with exit {result.returncode}:\n{tail}")
+    return output
+
+
+def parse_alive(text):
+    """EXPRESSION:LOW:HIGH as a bound on a node voltage expression."""
+    expression, _, bounds = text.rpartition(":")
+    expression, _, low = expression.rpartition(":")
+    try:
+        return expression, float(low), float(bounds)
+    except ValueError:
+        raise ContinuationError(f"alive {text!r}: write EXPRESSION:LOW:HIGH") from None
+
+
+def alive_lines(checks, stage):
+    """Control lines that quit when the operating point lies outside the bounds."""
+    lines = ["op"]
+    for number, (expression, low, high) in enumerate(checks):
+        lines += [
+            f"let continuation_{number} = {expression}",
+            f"if continuation_{number} lt {low} or continuation_{number} gt {high}",
+            f'  echo "error: dead operating point {stage}: {expression} outside {low} to {high}"',
+            "  quit 1",
+            "end",
+        ]
+    return lines
+
+
+def typical_of(header):
+    """The header with every model library at its typical section."""
+    return TYPICAL_SECTION.sub(lambda match: TYPICAL[match.group(1).lower()], header)
+
+
+def voltages_of(output, stage):
+    """Node voltages printed by "print all" after an op."""
+    voltages = {}
+    for line in output.splitlines():
+        if line.lstrip().startswith("error:"):
+            raise ContinuationError(line.strip())
+        match = VALUE.match(line)
+        if match and "#" not in match.group(1):
+            name = match.group(1).lower()
+            if name.startswith("v(") and name.endswith(")"):
+                name = name[2:-1]
+            if not name.startswith("continuation"):
+                voltages[name] = float(match.group(2))
+    if not voltages:
+        raise ContinuationError(f"no node voltages {stage}")
+    return voltages
+
+
+def solve(title, header, netlist, circuit, control, folder, case, checks):
+    """One case: solve at 27 C, then run the deck at the corner from that solution."""
+    label = case[0] if case else ""
+    if case:
+        circuit = with_parameters(circuit, case[1])
+    prefix = f"{label}_" if label else ""
+    kept = [line for line in circuit if not line.strip().lower().startswith(".nodeset")]
+
+    # Steps towards the corner
+    # At ss and 27 C the plain search can fail too, so the typical models at 27 C come first.
+    steps = [("warm", "at 27 C", header_at(header, 27))]
+    typical = header_at(typical_of(header), 27)
+    if typical != steps[0][2]:
+        steps.insert(0, ("typical", "with typical models at 27 C", typical))
+
+    # Solve each step from the last
+    nodesets = []
+    for name, stage, step_header in steps:
+        deck = "\n".join([
+            title, step_header, netlist, "\n".join(kept if nodesets else circuit), "\n".join(nodesets),
+            ".control", "set num_threads=1", *alive_lines(checks, stage), "print all", ".endc", ".end", ""])
+        voltages = voltages_of(simulate(f"{prefix}{name}", deck, folder), stage)
+        nodesets = [f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items())]
+
+    # Run the deck at the corner
+    body = [line for line in control if line.strip().lower() != "set num_threads=1"]
+    preset = [f"set case = {label}"] if label else []
+    corner = "\n".join([
+        title, header_at(header, None), netlist, "\n".join(kept), "\n".join(nodesets),
+        ".control", "set num_threads=1", *preset, *alive_lines(checks, "at the corner"), "\n".join(body), ".endc", ".end", ""])
+    output = simulate(f"{prefix}corner", corner, folder)
+    for line in output.splitlines():
+        if line.lstrip().startswith("error:"):
+            raise ContinuationError(line.strip())
+        match = FIGURE.match(line)
+        if match and not match.group(1).startswith("continuation"):
+            print(f"{match.group(1)} = {match.group(2)}")
+
+
+def main(arguments):
+    if not arguments or arguments[0].startswith("-"):
+        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        return 2
+    deck, rest = Path(arguments[0]), arguments[1:]
+    try:
+        cases, checks = [], []
+        while rest[:1] in (["--case"], ["--alive"]):
+            if len(rest) < 2:
+                raise ContinuationError(f"{rest[0]} needs a value")
+            if rest[0] == "--case":
+                cases.append(parse_case(rest[1]))
+            else:
+                checks.append(parse_alive(rest[1]))
+            rest = rest[2:]
+        post = rest
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = text_of(environment("SIGNOFF_HEADER"))
+        netlist = text_of(environment("SIGNOFF_NETLIST"))
+        title, circuit, control = split_deck(deck)
+        for case in cases or [None]:
+            solve(title, header, netlist, circuit, control, folder, case, checks or CHANNEL_ALIVE)
+
+        # Measure from what the deck wrote
+        if post:
+            result = subprocess.run(post, env=os.environ, capture_output=True, text=True)
+            sys.stdout.write(result.stdout)
+            sys.stderr.write(result.stderr)
+            if result.returncode != 0:
+                raise ContinuationError(f"{' '.join(post)} failed with exit {result.returncode}")
+    except (ContinuationError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""VDTA stage netlist writer."""
+
+import pathlib
+import sys
+
+from devices import geometry, mos
+
+SEGMENT_L = 0.13
+
+# Strips of series 0.13 um NMOS segments: name, segments, width in um, reason
+STRIPS = [
+    ("nstrip32", 32, 1.0, "IB/4, the unit of every NMOS mirror"),
+    ("nstrip24", 24, 0.5, "NMOS cascode diode"),
+]
+
+
+def strip(name, segments, width, reason):
+    """One active strip with its gates in series and no contacts between them."""
+    lines = [f"* {reason}", f".subckt {name} D G S B"]
+    nodes = ["D"] + [f"n{k}" for k in range(1, segments)] + ["S"]
+    inner = f"as={width*0.18:.3g}p ad={width*0.18:.3g}p ps=0.36u pd=0.36u"
+    for k in range(segments):
+        source_drain = geometry(width) if k in (0, segments - 1) else inner
+        lines.append(f"XM{k+1} {nodes[k]} G {nodes[k+1]} B sg13_lv_nmos w={width:g}u l={SEGMENT_L:g}u {source_drain}")
+    lines.append(f".ends {name}")
+    return lines
+
+
+def strips(name, d, g, s, count, note="", strip_name="nstrip32"):
+    """Repeated strips, so that every mirror is made of equal units."""
+    lines = []
+    for k in range(1, count + 1):
+        label = f"{name}_{k}" if count > 1 else name
+        line = f"X{label} {d} {g} {s} VSS {strip_name}"
+        lines.append(line + (f" ; {note}" if note and k == 1 else ""))
+    return lines
+
+
+L = []
+L.append("* VDTA stage")
+L.append("* Written by ip/write_vdta.py; change the script, not this file")
+L.append("")
+L.append("* NMOS strips")
+L.append("* Each NMOS mirror is made of equal strips of 0.13 um segments in series. Their short-channel")
+L.append("* threshold is about 0.2 V above a long device's, so the nanoampere diodes stay above 5 UT at")
+L.append("* ff_hot. Strips of unequal width do not mirror by their width ratio (a 3 um strip copies 0.65")
+L.append("* of a 4 um one at tt), so a mirror repeats the 1 um strip.")
+for item in STRIPS:
+    L += strip(*item)
+    L.append("")
+
+L.append(".subckt vdta_first VP VN ZP ZN IBF VDD VSS")
+L.append("")
+L.append("* Bias diode")
+L += strips("diode", "IBF", "IBF", "VSS", 4, "IB")
+L.append("")
+L.append("* PMOS reference")
+L.append("* Only the PMOS side copies this branch, so its noise reaches the outputs uncancelled.")
+L.append("* It runs at 2 IB to keep that share small.")
+L.append(mos("ref_casc", "bias_p", "casc_n", "ref_mid", "VSS", "nmos", 16, 0.13, 1, "holds the copy at the tail's VDS"))
+L += strips("ref", "ref_mid", "IBF", "VSS", 8, "2 IB into the PMOS diode")
+L.append(mos("diode_p", "bias_p", "bias_p", "VDD", "VDD", "pmos", 3.2, 10, 1, "eight 0.4/10 fingers, narrow for 5 UT at ff_hot", fingers=8))
+L.append("")
+L.append("* Cascode bias")
+L += strips("casc_p_feed", "casc_p", "IBF", "VSS", 1, "IB/4")
+L.append(mos("casc_p_diode", "casc_p", "casc_p", "VDD", "VDD", "pmos", 0.5, 20, 1, "1/400 of the cascode, 5 UT across the fold source"))
+L.append(mos("casc_n_feed", "casc_n", "bias_p", "VDD", "VDD", "pmos", 0.4, 10, 1, "IB/4"))
+L += strips("casc_n_diode", "casc_n", "casc_n", "VSS", 1, "1/100 of the cascode, 5 UT across the fold sink", "nstrip24")
+L.append("")
+L.append("* NMOS pair and tail")
+L.append("* Each side is two devices, drawn as a common-centroid quad.")
+for side, drain, gate in [("plus", "fold_high_minus", "VP"), ("minus", "fold_high_plus", "VN")]:
+    for half in ("a", "b"):
+        note = "10 um2 a side, weak inversion at 55 nA at ss_cold" if (side, half) == ("plus", "a") else ""
+        L.append(mos(f"pair_n_{side}_{half}", drain, gate, "tail_n", "VSS", "nmos", 5, 1, 1, note))
+L.append(mos("tail_n_casc", "tail_n", "casc_n", "tail_mid_n", "VSS", "nmos", 8, 0.13, 1, "same density as the output cascodes"))
+L += strips("tail_n", "tail_mid_n", "IBF", "VSS", 4, "IB")
+L.append("")
+L.append("* PMOS pair and tail")
+L.append("* The pair sits in a well of its own at its source. The tail has no cascode, because at")
+L.append("* ss_cold and 110 nA the pair leaves it only about 0.24 V.")
+for side, drain, gate in [("plus", "fold_low_minus", "VP"), ("minus", "fold_low_plus", "VN")]:
+    for half in ("a", "b"):
+        note = "15 um2 a side, VGS 0.29 V at 55 nA at ss_cold" if (side, half) == ("plus", "a") else ""
+        L.append(mos(f"pair_p_{side}_{half}", drain, gate, "tail_p", "tail_p", "pmos", 15, 0.5, 1, note, fingers=2))
+L.append(mos("tail_p", "tail_p", "bias_p", "VDD", "VDD", "pmos", 1.6, 10, 1, "IB", fingers=4))
+L.append("")
+for side, output in [("plus", "ZP"), ("minus", "ZN")]:
+    L.append(f"* Fold the {side} output")
+    L.append(mos(f"fold_p_{side}", f"fold_high_{side}", "bias_p", "VDD", "VDD", "pmos", 1.2, 10, 1, "0.75 IB", fingers=3))
+    L.append(mos(f"casc_p_{side}", output, "casc_p", f"fold_high_{side}", "VDD", "pmos", 10, 1))
+    L.append(mos(f"casc_n_{side}", output, "casc_n", f"fold_low_{side}", "VSS", "nmos", 2, 0.13))
+    L += strips(f"fold_n_{side}", f"fold_low_{side}", "IBF", "VSS", 3, "0.75 IB")
+    L.append("")
+L.append(".ends vdta_first")
+# Write beside this script, or into the folder given
+folder = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).parent
+folder.mkdir(parents=True, exist_ok=True)
+(folder / "vdta_first.spice").write_text("\n".join(L) + "\n")
+print(f"Wrote {len(L)} lines")

@@ -1,6 +1,6 @@
 # ALPIQ design notes
 
-These notes keep each failure met while the first cut of the channel was designed, with its cause and the fix that stands in the netlists. Figures are from the schematic, made by `signoff sim signoff/alpiq.toml BENCH --corner CORNER` with the bench that the note names, at tt unless a corner is named.
+These notes keep each failure met while the channel was designed, with its cause and the fix that stands in the netlists. Figures are from the schematic, made by `signoff sim signoff/alpiq.toml BENCH --corner CORNER --samples 0 -j 1` with the bench that the note names, at tt unless a corner is named; a note that used another run names it.
 
 ## Channel
 
@@ -12,9 +12,29 @@ These notes keep each failure met while the first cut of the channel was designe
 
 **Output noise over the limit.** The first VDTA gave 92.8 uVrms at tt against 80. A per-device breakdown of `.noise` showed 45 % of the noise power in the PMOS reference branch of each stage (the NMOS copy of IBF and the PMOS diode). That branch feeds only the PMOS tail and the PMOS fold sources, so its noise is not cancelled by the NMOS fold sinks, and it ran at IB/2. It now runs at 2 IB with four times the gate area, which gives 67.8 uVrms at tt for about 60 nA more supply current.
 
-**No operating point at ss_cold.** At ss and 10 C or below, ngspice finds no operating point of the whole channel. Source stepping fails, and the transient start ends in a collapsed time step with NaN on every node. The channel converges at ss and 27 C and at tt and 0 C. Gmin stepping, gmin of 1e-15 and 1e-10, rshunt of 1e13 and 1e15, reltol of 1e-4, abstol of 1e-14 with vntol of 1e-7, itl4 of 100, a supply ramp in the transient start, and a bias on the idle second stage of VDTA1 were tried, and none converged. The cause is not found yet. Each block converges alone at ss_cold, and so do the two DACs with the buffer, but a single VDTA biased from the f0 DAC does not, so the search goes on at that joint. The channel itself starts at ss_cold: from a supply ramp with reltol of 1e-4 its gain is -1.44 dB. The channel and THD benches therefore start from a supply ramp with that tolerance, and the benches that need an operating point (tune, qsweep, noise, psrr) stay open at ss_cold.
+**No operating point at ss_cold.** At ss and 0 C ngspice found no operating point of the whole channel: source stepping failed at every source factor, and the transient start ended in a collapsed time step or, worse, "successfully" in a dead state with VOUT near 0 V. Gmin stepping, gmin of 1e-15 and 1e-10, rshunt, reltol of 1e-4, itl4 of 100, `optran`'s own supply ramp and a bias on VDTA1's idle second stage did not help. What converges is continuation: the benches that need an operating point (bp, tune, qsweep, qsweep_mismatch, noise, psrr) run through `benches/continuation.py`, which solves the channel with the typical models at 27 C, then with the corner's models at 27 C, then at the corner, each step started from every node voltage of the last as `.nodeset` lines. Plain Newton then converges in seconds at every corner. The script fails the bench unless VOUT lies 0.05 to 0.4 V below VCM and bp within 50 mV of VCM in every step, so a dead state cannot pass. It runs at every corner alike.
 
-**VDTA bench at ss_cold.** The 110 nA point of the VDTA bench did not converge at ss_cold with the default gmin of 1e-12. The bench sets gmin to 1e-15, which converges in about 20 s and is more accurate, not less.
+**Continuation across codes.** Node sets from one code do not carry to another at ss_cold: tune's F = 63 from the F = 0 solution ran for more than ten minutes, and the Q sweep through all sixteen codes in one deck did not finish in 30 minutes. Each code is therefore a case of its own (`--case`), solved from 27 C again; the Q sweep takes 16 cases.
+
+**Corner's models at 27 C failed too.** With the PMOS mirror at 20 um long (below), the step at ss and 27 C failed as well, while the typical models at 27 C converged. The first step therefore uses the typical models, and the 20 um mirror was dropped.
+
+**gmin moved the bias.** ngspice's gmin acts on the PSP devices only from the second analysis on, as a conductance at each gate, and each VDTA bias line drives 736 gates of its strips. At the default 1e-12 that moved the f0 of every analysis after the first by several percent at F = 0. Every configuration that simulates the channel sets `gmin=1e-14`; 1e-15 stopped the supply-ramp transient at ss_cold. The bias line's own gate leakage is real. `make gate-leakage` feeds one stage's IBF with 1.68 nA (F = 0) and compares the diode's channel current with it; the line loses (model's leakage, first analysis / with gmin in a later one):
+
+| Corner | Line voltage | Leakage, first analysis | Leakage with gmin 1e-14 |
+|---|---|---|---|
+| tt | 0.284 V | 6.4 pA (0.38 %) | 8.5 pA (0.50 %) |
+| ss_hot | 0.313 V | 2.5 pA (0.15 %) | 4.8 pA (0.28 %) |
+| ff_cold | 0.249 V | 17.3 pA (1.03 %) | 19.2 pA (1.14 %) |
+| ss_cold | 0.388 V | 2.3 pA (0.13 %) | 5.2 pA (0.31 %) |
+| ff_hot | 0.168 V | 13.7 pA (0.82 %) | 15.0 pA (0.89 %) |
+
+The lines at higher codes carry more current over the same gates, so their share falls as 1/(F+1). Fewer, longer segments would lower the gate count, but unequal strips do not mirror by their width (under VDTA), so the unit strip stays.
+
+**Operating point tolerance.** At the default abstol of 1 pA, the plain operating point and the continuation gave f0 of 2007.9 and 2006.3 Hz at tt, 0.08 % apart, because 1 pA is 0.06 % of the 1.7 nA unit. With `abstol=1e-14` in the `[spice]` options they agree within 0.02 % (`make continuation-check`). abstol of 1e-15 stopped the supply-ramp transient at ss_cold.
+
+**Start-up transient at ss_cold.** With the drawn strips in the schematic (below), the channel's supply-ramp transient at ss_cold stopped with a time step too small at node vcm, between 130 and 660 us, at a 200 us and a 1 ms ramp, with gmin of 1e-12, with reltol of 1e-5, with trap integration and with IREF ramped after VDD. A maximum time step of 1 us passes the start-up: the channel bench now uses it, as the THD bench already did.
+
+**VDTA bench at ss_cold.** The VDTA bench found no operating point at ss_cold from 0 V. It sets node sets on each stage's inner nets at the levels of the ss_hot solution, from which every bias point converges.
 
 ## VDTA
 
@@ -22,7 +42,17 @@ These notes keep each failure met while the first cut of the channel was designe
 
 **PMOS tail cascode in triode.** At ss_cold and the largest current the PMOS pair leaves its tail about 0.24 V, and the tail cascode needed more than the 0.06 V that its bias left it. The PMOS tail cascodes were removed, which gives every saturated device at least 14 mV of margin over the corners.
 
-**Nanoampere NMOS diodes in triode.** A diode shaped like the input devices settles near 3 UT at ff_hot at 1.7 nA, and its mirror copies several times its current. Every NMOS diode and mirror is a series stack of thirty-two 0.5/0.13 segments, whose short-channel threshold is about 0.2 V above that of a long device, so the diode stays above 5 UT. The PMOS diodes are 1.2/10 devices.
+**Nanoampere NMOS diodes in triode.** A diode shaped like the input devices settles near 3 UT at ff_hot at 1.7 nA, and its mirror copies several times its current. Every NMOS diode and mirror is a strip of 0.13 um segments in series, whose short-channel threshold is about 0.2 V above that of a long device, so the diode stays above 5 UT.
+
+**Strips of unequal width.** A mirror drawn as strips of different widths does not copy by the width ratio in PSP: at 15 nA into a 4 um strip at tt, a 3 um strip copied 0.65 and a 1 um strip 0.148 of it, because the card has width terms. Every NMOS mirror is therefore made of repeated 1 um strips of 32 segments (`nstrip32`), and the cascode diode of one 0.5 um strip of 24 (`nstrip24`). The stage has about three times the devices of the first cut, and the bp bench takes 15 s instead of 5.
+
+**PMOS diodes below 5 UT at ff_hot.** The PMOS reference diode (1.2/10 um fingers) sat at 4.2 UT at ff_hot at 1.5 nA, and the fold sources had 4.5 UT of source-drain voltage at ff_cold. A 20 um long mirror lifted both but broke the operating point search (under Channel). The mirror fingers are 0.4/10 um instead, which gives the diode 5.14 UT at ff_hot, and the cascode diode is 0.5/20 um, which gives the fold sources 5.22 UT at ff_cold. The narrower fingers raise the output noise to 76.9 uVrms at ff_hot against 80.
+
+**Method of the VDTA bench.** `vdta_dc` judges a single device by PSP's own VDS - VDSsat (its `vsat` output): the PMOS tail, tail and output cascodes, fold sources, input pairs, the reference's cascode and the PMOS feed of the NMOS cascode diode. A strip's lower segments run in triode by design, so a strip is judged by its drain voltage against 4 UT, the VDSsat that PSP gives the long devices in weak inversion: NMOS tail, fold sinks, the reference copy and the PMOS cascode feed. The diodes (both NMOS bias diodes and both PMOS diodes) are judged by VGS in thermal voltages at 1.5 nA. The `@n` probes need the schematic, so the bench has its own configuration, `signoff/vdta_bias.toml`.
+
+## Capacitor
+
+**Cap corner takes the whole band.** The kit's cap corners scale the MIM's area term by 1.1 and 0.9, so 19.98 pF of MIM with 81 fF of extracted wiring read 22.055 pF at ss_hot, above 22. The unit is 28.755 um instead of 28.8 um, so that MIM and wiring make 20.00 pF at tt; the unscaled rim and wiring then keep both cap corners about 13 fF inside 18 to 22 pF (`signoff run signoff/cint.toml`, extracted).
 
 ## f0 and Q DACs
 
