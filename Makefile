@@ -7,7 +7,7 @@ JOBS ?= 1
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 PIP = python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore --no-cache-dir
 
-BENCHES = bp channel tune qsweep qsweep_mismatch thd noise idd buffer_loop psrr dac_codes buffer_dc
+BENCHES = bp channel tune qsweep qsweep_mismatch thd noise idd buffer_loop psrr dac_codes buffer_dc model
 CROSSING_BENCHES = bp tune dac_codes buffer_dc buffer_loop
 CROSSING_CORNERS = ff_hot_low_supply ss_cold_high_supply ss_cold_fast_passives ff_hot_slow_passives
 WRITERS = ip/write_f0dac.py ip/write_qdac.py ip/write_vdta.py benches/write_dac_codes.py
@@ -69,7 +69,7 @@ crossings: generate layout
 # Plain operating point against the continuation at tt and ff_cold, outside CI
 continuation-check:
 	for corner in tt ff_cold; do \
-		for bench in bp_plain bp_continued noise_plain noise_continued; do \
+		for bench in bp_first bp_plain bp_continued noise_plain noise_continued; do \
 			signoff sim runs/plain_op.toml $$bench --corner $$corner --samples 0 -j 1 --out build/plain_op/$$bench.$$corner; \
 		done; \
 	done

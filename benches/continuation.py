@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
 """Operating point by continuation from 27 C.
 
-usage: continuation.py DECK [--alive EXPRESSION:LOW:HIGH]... [--case LABEL:NAME=VALUE,...]... [POST ...]
+usage: continuation.py DECK [--alive EXPRESSION:LOW:HIGH]... [--case LABEL:NAME=VALUE,...]...
+                       [--sweep NAME=FIRST:LAST]... [--chain] [POST ...]
 
-Solves DECK's circuit with the typical models at 27 C, then at the corner's
-models at 27 C from that solution, each time writing every node voltage as a
-.nodeset for the next, and then runs DECK itself at the corner from the last.
+Solves DECK's circuit with the typical models at 27 C, then with the MOS models
+halfway to the corner's, then with the corner's models at 27 C, each step from
+every node voltage of the last as .nodeset lines, and then runs DECK itself at
+the corner from the last solution.
 Each --case runs both steps again with the deck's .param values replaced, and
 sets the control variable "case" to LABEL, for the deck's file names.
+Each --sweep adds one case for every whole value of NAME from FIRST to LAST,
+labelled NAME and the value. With --chain, each case after the first starts at
+the corner from the last case's solution, and takes the steps only if that fails.
 Each --alive bounds an expression of node voltages in both solutions, so that
 a dead state fails; without one, the channel's VOUT and bp levels are checked.
 POST, if given, runs last in the same folder, as a bench's post script.
@@ -25,6 +30,7 @@ from pathlib import Path
 # A transient start that ends in a dead state leaves every node near 0 V.
 CHANNEL_ALIVE = [("v(vcm)-v(vout)", 0.05, 0.4), ("abs(v(xdut.bp)-v(vcm))", 0.0, 0.05)]
 
+MARK = "continuation_solution"
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
@@ -33,6 +39,9 @@ PARAMETER = re.compile(r"^\s*\.param\s", re.IGNORECASE)
 # Corner sections of the kit's model libraries and their typical ones
 TYPICAL_SECTION = re.compile(r"(?<=\s)(mos|res|cap|hbt|dio)_(?:ss|ff|sf|fs|wcs|bcs)\b", re.IGNORECASE)
 TYPICAL = {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "dio": "dio_tt"}
+MOS_CORNER = re.compile(r"^\.lib\s+(\S*cornerMOSlv\.lib)\s+(mos_(?:ss|ff|sf|fs))\s*$", re.IGNORECASE | re.MULTILINE)
+LIBRARY_PARAMETER = re.compile(r"^\s*\.param\s+(\S+)\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+LIBRARY_INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class ContinuationError(RuntimeError):
@@ -105,6 +114,19 @@ def parse_case(text):
     return label, values
 
 
+def parse_sweep(text):
+    """NAME=FIRST:LAST as one case for each whole value."""
+    name, _, span = text.partition("=")
+    first, _, last = span.partition(":")
+    try:
+        first, last = int(first), int(last)
+    except ValueError:
+        raise ContinuationError(f"sweep {text!r}: write NAME=FIRST:LAST") from None
+    if not re.fullmatch(r"[a-z0-9_]+", name) or last < first:
+        raise ContinuationError(f"sweep {text!r}: write NAME=FIRST:LAST")
+    return [(f"{name}{value}", {name: str(value)}) for value in range(first, last + 1)]
+
+
 def with_parameters(circuit, values):
     """Circuit lines with the given .param values replaced, each exactly once."""
     replaced = set()
@@ -160,8 +182,11 @@ def parse_alive(text):
         raise ContinuationError(f"alive {text!r}: write EXPRESSION:LOW:HIGH") from None
 
 
-def alive_lines(checks, stage):
-    """Control lines that quit when the operating point lies outside the bounds."""
+def alive_lines(checks, stage, keep=False):
+    """Control lines that quit when the operating point lies outside the bounds.
+
+    With keep, the solution is printed between two markers, for the next case.
+    """
     lines = ["op"]
     for number, (expression, low, high) in enumerate(checks):
         lines += [
@@ -171,12 +196,59 @@ def alive_lines(checks, stage):
             "  quit 1",
             "end",
         ]
+    if keep:
+        lines += [f"echo {MARK} begin", "print all", f"echo {MARK} end"]
     return lines
 
 
 def typical_of(header):
     """The header with every model library at its typical section."""
     return TYPICAL_SECTION.sub(lambda match: TYPICAL[match.group(1).lower()], header)
+
+
+def half_process(header, folder):
+    """The header with the MOS corner halfway from typical, or None at the typical process.
+
+    The kit's MOS corners are sets of .param values, so a library section written between
+    mos_tt and the corner's section is a process halfway between them.
+    """
+    match = MOS_CORNER.search(header)
+    if not match:
+        return None
+    path, corner = Path(match.group(1)), match.group(2)
+    text = path.read_text()
+    sections = {}
+    for name in ("mos_tt", corner):
+        body = re.search(rf"^\.LIB {name}\n(.*?)^\.ENDL", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not body:
+            raise ContinuationError(f"{path}: no section {name}")
+        sections[name] = body.group(1)
+    typical = dict(LIBRARY_PARAMETER.findall(sections["mos_tt"]))
+    lines = [".LIB mos_half"]
+    for name, value in LIBRARY_PARAMETER.findall(sections[corner]):
+        if name not in typical:
+            raise ContinuationError(f"{path}: {name} is in {corner} but not in mos_tt")
+        lines.append(f"  .param {name} = {(float(typical[name]) + float(value)) / 2:.9g}")
+    lines += [f"  .include {path.parent / include}" for include in LIBRARY_INCLUDE.findall(sections[corner])]
+    lines.append(".ENDL mos_half")
+    half = folder / "process_half.lib"
+    half.write_text("\n".join(lines) + "\n")
+    return header[:match.start()] + f".lib {half} mos_half" + header[match.end():]
+
+
+def marked(output):
+    """The lines between the solution markers, and the lines outside them."""
+    inside, outside, state = [], [], None
+    for line in output.splitlines():
+        if line.strip() == f"{MARK} begin":
+            state = True
+        elif line.strip() == f"{MARK} end":
+            state = False
+        elif state:
+            inside.append(line)
+        else:
+            outside.append(line)
+    return inside, outside
 
 
 def voltages_of(output, stage):
@@ -197,19 +269,39 @@ def voltages_of(output, stage):
     return voltages
 
 
-def solve(title, header, netlist, circuit, control, folder, case, checks):
-    """One case: solve at 27 C, then run the deck at the corner from that solution."""
+def solve(title, header, netlist, circuit, control, folder, case, checks, start=None):
+    """One case: solve at 27 C, then run the deck at the corner from that solution.
+
+    With start, the node voltages of a solved neighbour, the case goes straight to the
+    corner from them, and takes the steps only if that fails. Returns the corner's solution.
+    """
     label = case[0] if case else ""
     if case:
         circuit = with_parameters(circuit, case[1])
     prefix = f"{label}_" if label else ""
     kept = [line for line in circuit if not line.strip().lower().startswith(".nodeset")]
 
+    # Start from a solved neighbour
+    if start:
+        try:
+            return corner_run(title, header, netlist, kept, control, folder, label, checks, start)
+        except ContinuationError:
+            # Keep the failed run's log, and keep ngspice's error lines out of the bench's output
+            failed = folder / f"{prefix}corner.log"
+            if failed.exists():
+                failed.rename(folder / f"{prefix}chained.log")
+            print(f"note: case {label} did not converge from the last case's solution, so it takes the steps;"
+                  f" see {prefix}chained.log", file=sys.stderr)
+
     # Steps towards the corner
-    # At ss and 27 C the plain search can fail too, so the typical models at 27 C come first.
+    # At ss and 27 C the search fails from 0 V and from the typical solution alike, so the
+    # process moves there in two steps, the MOS models halfway first.
     steps = [("warm", "at 27 C", header_at(header, 27))]
+    half = half_process(steps[0][2], folder)
+    if half:
+        steps.insert(0, ("half", "with the MOS models halfway at 27 C", half))
     typical = header_at(typical_of(header), 27)
-    if typical != steps[0][2]:
+    if typical != steps[-1][2]:
         steps.insert(0, ("typical", "with typical models at 27 C", typical))
 
     # Solve each step from the last
@@ -220,20 +312,32 @@ def solve(title, header, netlist, circuit, control, folder, case, checks):
             ".control", "set num_threads=1", *alive_lines(checks, stage), "print all", ".endc", ".end", ""])
         voltages = voltages_of(simulate(f"{prefix}{name}", deck, folder), stage)
         nodesets = [f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items())]
+    return corner_run(title, header, netlist, kept, control, folder, label, checks, voltages)
 
-    # Run the deck at the corner
+
+def corner_run(title, header, netlist, kept, control, folder, label, checks, voltages):
+    """Run the deck at the corner from the given node voltages; returns the corner's solution."""
+    prefix = f"{label}_" if label else ""
+    nodesets = [f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items())]
     body = [line for line in control if line.strip().lower() != "set num_threads=1"]
     preset = [f"set case = {label}"] if label else []
     corner = "\n".join([
         title, header_at(header, None), netlist, "\n".join(kept), "\n".join(nodesets),
-        ".control", "set num_threads=1", *preset, *alive_lines(checks, "at the corner"), "\n".join(body), ".endc", ".end", ""])
+        ".control", "set num_threads=1", *preset, *alive_lines(checks, "at the corner", keep=True),
+        "\n".join(body), ".endc", ".end", ""])
     output = simulate(f"{prefix}corner", corner, folder)
-    for line in output.splitlines():
+    solution, rest = marked(output)
+    figures = []
+    for line in rest:
         if line.lstrip().startswith("error:"):
             raise ContinuationError(line.strip())
         match = FIGURE.match(line)
         if match and not match.group(1).startswith("continuation"):
-            print(f"{match.group(1)} = {match.group(2)}")
+            figures.append(f"{match.group(1)} = {match.group(2)}")
+    solved = voltages_of("\n".join(solution), "at the corner")
+    for figure in figures:
+        print(figure, flush=True)
+    return solved
 
 
 def main(arguments):
@@ -242,12 +346,17 @@ def main(arguments):
         return 2
     deck, rest = Path(arguments[0]), arguments[1:]
     try:
-        cases, checks = [], []
-        while rest[:1] in (["--case"], ["--alive"]):
+        cases, checks, chain = [], [], False
+        while rest[:1] in (["--case"], ["--alive"], ["--sweep"], ["--chain"]):
+            if rest[0] == "--chain":
+                chain, rest = True, rest[1:]
+                continue
             if len(rest) < 2:
                 raise ContinuationError(f"{rest[0]} needs a value")
             if rest[0] == "--case":
                 cases.append(parse_case(rest[1]))
+            elif rest[0] == "--sweep":
+                cases += parse_sweep(rest[1])
             else:
                 checks.append(parse_alive(rest[1]))
             rest = rest[2:]
@@ -256,8 +365,11 @@ def main(arguments):
         header = text_of(environment("SIGNOFF_HEADER"))
         netlist = text_of(environment("SIGNOFF_NETLIST"))
         title, circuit, control = split_deck(deck)
+        last = None
         for case in cases or [None]:
-            solve(title, header, netlist, circuit, control, folder, case, checks or CHANNEL_ALIVE)
+            solved = solve(title, header, netlist, circuit, control, folder, case, checks or CHANNEL_ALIVE,
+                           last if chain else None)
+            last = solved
 
         # Measure from what the deck wrote
         if post:

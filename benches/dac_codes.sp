@@ -1,8 +1,9 @@
-ALPIQ DAC code linearity
+ALPIQ DAC output currents at one code
 * Written by benches/write_dac_codes.py; change the script, not this file
-
-* Plain Newton fails from any start on the segmented stacks, so go straight to source stepping
-.options gminsteps=0
+* benches/continuation.py runs it once for each code, each from the last code's solution,
+* and benches/measure.py dac reads the tables of all codes.
+.param fcode=9 qcode=7
+.func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 
 * Supply each DAC on its own, so that each draw can be read
 Vdd vdd 0 {vdd}
@@ -17,26 +18,29 @@ Iref vdd iref dc 50n
 Rref vdd iref 1g
 Cref vdd iref 1p
 
-* Drive the codes through 1 kohm, F = 9 and Q = 7 to start
-Vf5 f5_src 0 dc 0
+* Drive the codes through 1 kohm
+* The codes also sit on two unloaded nodes, so that the tables can name them.
+Vfcode fcode_level 0 {fcode}
+Vqcode qcode_level 0 {qcode}
+Vf5 f5_src 0 {vdd*bit(fcode, 5)}
 Rf5 f5_src f5 1k
-Vf4 f4_src 0 dc 0
+Vf4 f4_src 0 {vdd*bit(fcode, 4)}
 Rf4 f4_src f4 1k
-Vf3 f3_src 0 dc {vdd}
+Vf3 f3_src 0 {vdd*bit(fcode, 3)}
 Rf3 f3_src f3 1k
-Vf2 f2_src 0 dc 0
+Vf2 f2_src 0 {vdd*bit(fcode, 2)}
 Rf2 f2_src f2 1k
-Vf1 f1_src 0 dc 0
+Vf1 f1_src 0 {vdd*bit(fcode, 1)}
 Rf1 f1_src f1 1k
-Vf0 f0_src 0 dc {vdd}
+Vf0 f0_src 0 {vdd*bit(fcode, 0)}
 Rf0 f0_src f0 1k
-Vq3 q3_src 0 dc 0
+Vq3 q3_src 0 {vdd*bit(qcode, 3)}
 Rq3 q3_src q3 1k
-Vq2 q2_src 0 dc {vdd}
+Vq2 q2_src 0 {vdd*bit(qcode, 2)}
 Rq2 q2_src q2 1k
-Vq1 q1_src 0 dc {vdd}
+Vq1 q1_src 0 {vdd*bit(qcode, 1)}
 Rq1 q1_src q1 1k
-Vq0 q0_src 0 dc {vdd}
+Vq0 q0_src 0 {vdd*bit(qcode, 0)}
 Rq0 q0_src q0 1k
 
 * Place the DACs as in the channel
@@ -46,15 +50,59 @@ Xqdac iin q3 q2 q1 q0 iout vdd_q 0 qdac
 
 * Load each output with the input it drives in the channel
 * Each current is read through a 0 V source, and the signal pins sit at common mode.
+* A VDTA stage's IBF pin is its four diode strips, beside picoamperes of gate leakage into its
+* other strips. The rest of the stage is left out, because with it every code fell to source
+* stepping (6 minutes a corner) and at ss, 0 C and 1.32 V did not finish.
+* The strip of ip/vdta_first.spice, 32 segments of 1/0.13 um
+.subckt vdta_bias_strip D G S B
+XM1 D G n1 B sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2 n1 G n2 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM3 n2 G n3 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM4 n3 G n4 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM5 n4 G n5 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM6 n5 G n6 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM7 n6 G n7 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM8 n7 G n8 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM9 n8 G n9 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM10 n9 G n10 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM11 n10 G n11 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM12 n11 G n12 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM13 n12 G n13 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM14 n13 G n14 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM15 n14 G n15 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM16 n15 G n16 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM17 n16 G n17 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM18 n17 G n18 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM19 n18 G n19 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM20 n19 G n20 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM21 n20 G n21 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM22 n21 G n22 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM23 n22 G n23 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM24 n23 G n24 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM25 n24 G n25 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM26 n25 G n26 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM27 n26 G n27 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM28 n27 G n28 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM29 n28 G n29 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM30 n29 G n30 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM31 n30 G n31 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XM32 n31 G S B sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends vdta_bias_strip
+.subckt vdta_bias_input IBF VSS
+Xdiode_1 IBF IBF VSS VSS vdta_bias_strip
+Xdiode_2 IBF IBF VSS VSS vdta_bias_strip
+Xdiode_3 IBF IBF VSS VSS vdta_bias_strip
+Xdiode_4 IBF IBF VSS VSS vdta_bias_strip
+.ends vdta_bias_input
 * First integrator
 Vmeter_ibf1 ibf1 load_ibf1 0
-Xvdta1 vcm vcm vcm vcm load_ibf1 vdd 0 vdta_first
+Xvdta1 load_ibf1 0 vdta_bias_input
 * Second integrator
 Vmeter_ibf2 ibf2 load_ibf2 0
-Xvdta2 vcm vcm vcm vcm load_ibf2 vdd 0 vdta_first
+Xvdta2 load_ibf2 0 vdta_bias_input
 * Damping stage
 Vmeter_iout iout load_iout 0
-Xdamping vcm vcm vcm vcm load_iout vdd 0 vdta_first
+Xdamping load_iout 0 vdta_bias_input
 * Output buffer
 Vmeter_ibuf ibuf load_ibuf 0
 Xbuffer vcm out load_ibuf xd xd vdd 0 fvf_buffer
@@ -65,89 +113,51 @@ set wr_singlescale
 set wr_vecnames
 
 * Start every reading below zero
-* An unsolved code then fails the post script. A failed analysis leaves the earlier plot
-* current, so every plot goes first, and the readings live in the constants plot, which
-* destroy leaves alone.
+* An unsolved code then fails the post script. The readings live in the constants plot.
 setplot const
-let vhigh = @vdd[dc]
-let f_sweep_ibf1 = 0*vector(64) - 1
-let f_sweep_ibf2 = 0*vector(64) - 1
-let f_sweep_ifq = 0*vector(64) - 1
-let f_sweep_ibuf = 0*vector(64) - 1
-let f_sweep_idd = 0*vector(64) - 1
-let q_sweep_iin = 0*vector(16) - 1
-let q_sweep_iout = 0*vector(16) - 1
-let q_sweep_idd = 0*vector(16) - 1
+let reading_fcode = 0*vector(1) - 1
+let reading_qcode = 0*vector(1) - 1
+let reading_ibf1 = 0*vector(1) - 1
+let reading_ibf2 = 0*vector(1) - 1
+let reading_ifq = 0*vector(1) - 1
+let reading_ibuf = 0*vector(1) - 1
+let reading_f0dac_idd = 0*vector(1) - 1
+let reading_iin = 0*vector(1) - 1
+let reading_iout = 0*vector(1) - 1
+let reading_qdac_idd = 0*vector(1) - 1
 
-* Step every F code at Q = 7
-let n = 0
-while n lt 64
-  let level = vhigh*(floor(n/32) - 2*floor(n/64))
-  alter vf5 dc = $&level
-  let level = vhigh*(floor(n/16) - 2*floor(n/32))
-  alter vf4 dc = $&level
-  let level = vhigh*(floor(n/8) - 2*floor(n/16))
-  alter vf3 dc = $&level
-  let level = vhigh*(floor(n/4) - 2*floor(n/8))
-  alter vf2 dc = $&level
-  let level = vhigh*(floor(n/2) - 2*floor(n/4))
-  alter vf1 dc = $&level
-  let level = vhigh*(floor(n/1) - 2*floor(n/2))
-  alter vf0 dc = $&level
-  destroy all
-  op
-  let f_sweep_ibf1[n] = i(vmeter_ibf1)
-  let f_sweep_ibf2[n] = i(vmeter_ibf2)
-  let f_sweep_ifq[n] = i(vmeter_ifq)
-  let f_sweep_ibuf[n] = i(vmeter_ibuf)
-  let f_sweep_idd[n] = -i(vdd_f0)
-  setplot const
-  let n = n + 1
-end
-
-* Step every Q code at F = 9
-alter vf5 dc = 0
-alter vf4 dc = 0
-alter vf3 dc = $&vhigh
-alter vf2 dc = 0
-alter vf1 dc = 0
-alter vf0 dc = $&vhigh
-let n = 0
-while n lt 16
-  let level = vhigh*(floor(n/8) - 2*floor(n/16))
-  alter vq3 dc = $&level
-  let level = vhigh*(floor(n/4) - 2*floor(n/8))
-  alter vq2 dc = $&level
-  let level = vhigh*(floor(n/2) - 2*floor(n/4))
-  alter vq1 dc = $&level
-  let level = vhigh*(floor(n/1) - 2*floor(n/2))
-  alter vq0 dc = $&level
-  destroy all
-  op
-  let q_sweep_iin[n] = i(vmeter_ifq)
-  let q_sweep_iout[n] = i(vmeter_iout)
-  let q_sweep_idd[n] = -i(vdd_q)
-  setplot const
-  let n = n + 1
-end
+* Read the operating point
+* The continuation's check of the solution leaves it as the first plot. A second op here
+* would start over and, at ss and 0 C, fail at some codes.
+setplot op1
+let reading_fcode[0] = v(fcode_level)
+let reading_qcode[0] = v(qcode_level)
+let reading_ibf1[0] = i(vmeter_ibf1)
+let reading_ibf2[0] = i(vmeter_ibf2)
+let reading_ifq[0] = i(vmeter_ifq)
+let reading_ibuf[0] = i(vmeter_ibuf)
+let reading_f0dac_idd[0] = -i(vdd_f0)
+let reading_iin[0] = i(vmeter_ifq)
+let reading_iout[0] = i(vmeter_iout)
+let reading_qdac_idd[0] = -i(vdd_q)
 
 * Write the tables for the post script
 setplot new
-let code = vector(64)
+let code = const.reading_fcode
 setscale code
-let ibf1 = const.f_sweep_ibf1
-let ibf2 = const.f_sweep_ibf2
-let ifq = const.f_sweep_ifq
-let ibuf = const.f_sweep_ibuf
-let f0dac_idd = const.f_sweep_idd
-wrdata dac_codes_f0.txt ibf1 ibf2 ifq ibuf f0dac_idd
+let ibf1 = const.reading_ibf1
+let ibf2 = const.reading_ibf2
+let ifq = const.reading_ifq
+let ibuf = const.reading_ibuf
+let f0dac_idd = const.reading_f0dac_idd
+wrdata dac_codes_f0_{$case}.txt ibf1 ibf2 ifq ibuf f0dac_idd
 setplot new
-let code = vector(16)
+let code = const.reading_qcode
 setscale code
-let iin = const.q_sweep_iin
-let iout = const.q_sweep_iout
-let qdac_idd = const.q_sweep_idd
-wrdata dac_codes_q.txt iin iout qdac_idd
+let iin = const.reading_iin
+let iout = const.reading_iout
+let qdac_idd = const.reading_qdac_idd
+wrdata dac_codes_q_{$case}.txt iin iout qdac_idd
 .endc
 
 .end

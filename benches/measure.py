@@ -23,7 +23,8 @@ USAGE = """usage: measure.py KIND FILE...
                              f0 of each response and f0_shift_pct, their spread against REFERENCE's f0
   loop [LABEL=]FILE...       pm_deg, fc_hz and dc_loop_gain_db from the double injection,
                              the smallest margin of all files
-  dac F_TABLE Q_TABLE        INL of the f0 DAC and of the Q DAC
+  dac F_TABLE Q_TABLE        INL of the f0 DAC and of the Q DAC; a name holding {code} reads
+                             one table a code
 Files are wrdata tables written with wr_singlescale and wr_vecnames. Relative names are
 read in $SIGNOFF_DIR when it is set, else in the current folder."""
 
@@ -278,9 +279,21 @@ def dac(f_table, q_table):
             "qdac_idd_na": float(q_table["qdac_idd"][Q_REFERENCE_CODE] * 1e9)}
 
 
+def read_codes(path, codes):
+    """A code table, or the rows of one table a code when the name holds {code}."""
+    if "{code}" not in path:
+        return read_table(path)
+    parts = [read_table(path.format(code=code), points=1) for code in range(codes)]
+    names = list(parts[0])
+    for code, part in enumerate(parts):
+        if list(part) != names:
+            raise MeasureError(f"{path.format(code=code)}: columns {', '.join(part)}, not {', '.join(names)}")
+    return {name: numpy.concatenate([part[name] for part in parts]) for name in names}
+
+
 def read_dac(f_path, q_path):
-    f_table = by_code(read_table(f_path), F_COLUMNS, F_CODES, f_path)
-    q_table = by_code(read_table(q_path), Q_COLUMNS, Q_CODES, q_path)
+    f_table = by_code(read_codes(f_path, F_CODES), F_COLUMNS, F_CODES, f_path)
+    q_table = by_code(read_codes(q_path, Q_CODES), Q_COLUMNS, Q_CODES, q_path)
     return dac(f_table, q_table)
 
 

@@ -27,5 +27,14 @@ print vn_uvrms
 * Write the shares for the post script
 set filetype=ascii
 write noise_summary.raw
+
+* Write the output noise density
+* A noise run with a summary count keeps its spectrum at the first point alone, so the
+* density comes from a run of its own.
+noise v(vout) Vin dec 50 100 20k
+setplot noise3
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

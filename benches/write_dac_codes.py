@@ -4,6 +4,9 @@
 import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "ip"))
+from devices import strip  # noqa: E402
+
 F_BITS = 6
 Q_BITS = 4
 F_START = 9
@@ -11,46 +14,29 @@ Q_START = 7
 
 # Outputs, read through 0 V sources, and the channel input each one drives
 LOADS = [
-    ("ibf1", "Xvdta1 vcm vcm vcm vcm load_ibf1 vdd 0 vdta_first", "First integrator"),
-    ("ibf2", "Xvdta2 vcm vcm vcm vcm load_ibf2 vdd 0 vdta_first", "Second integrator"),
-    ("iout", "Xdamping vcm vcm vcm vcm load_iout vdd 0 vdta_first", "Damping stage"),
+    ("ibf1", "Xvdta1 load_ibf1 0 vdta_bias_input", "First integrator"),
+    ("ibf2", "Xvdta2 load_ibf2 0 vdta_bias_input", "Second integrator"),
+    ("iout", "Xdamping load_iout 0 vdta_bias_input", "Damping stage"),
     ("ibuf", "Xbuffer vcm out load_ibuf xd xd vdd 0 fvf_buffer", "Output buffer"),
 ]
 
 
-def bit(code, k):
-    return (code >> k) & 1
-
-
-def code_pins(letter, bits, start):
-    """Code pin sources through 1 kohm, at the start code."""
+def code_pins(letter, bits):
+    """Code pin sources through 1 kohm, set by the code parameter."""
     lines = []
     for k in range(bits - 1, -1, -1):
-        level = "{vdd}" if bit(start, k) else "0"
-        lines.append(f"V{letter}{k} {letter}{k}_src 0 dc {level}")
+        lines.append(f"V{letter}{k} {letter}{k}_src 0 {{vdd*bit({letter}code, {k})}}")
         lines.append(f"R{letter}{k} {letter}{k}_src {letter}{k} 1k")
     return lines
 
 
-def set_code(letter, bits):
-    """Control lines that set each code pin from the count n."""
-    lines = []
-    for k in range(bits - 1, -1, -1):
-        lines.append(f"  let level = vhigh*(floor(n/{2 ** k}) - 2*floor(n/{2 ** (k + 1)}))")
-        lines.append(f"  alter v{letter}{k} dc = $&level")
-    return lines
-
-
-def hold_code(letter, bits, code):
-    return [f"alter v{letter}{k} dc = " + ("$&vhigh" if bit(code, k) else "0") for k in range(bits - 1, -1, -1)]
-
-
 lines = [
-    "ALPIQ DAC code linearity",
+    "ALPIQ DAC output currents at one code",
     "* Written by benches/write_dac_codes.py; change the script, not this file",
-    "",
-    "* Plain Newton fails from any start on the segmented stacks, so go straight to source stepping",
-    ".options gminsteps=0",
+    "* benches/continuation.py runs it once for each code, each from the last code's solution,",
+    "* and benches/measure.py dac reads the tables of all codes.",
+    f".param fcode={F_START} qcode={Q_START}",
+    ".func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}",
     "",
     "* Supply each DAC on its own, so that each draw can be read",
     "Vdd vdd 0 {vdd}",
@@ -65,10 +51,13 @@ lines = [
     "Rref vdd iref 1g",
     "Cref vdd iref 1p",
     "",
-    f"* Drive the codes through 1 kohm, F = {F_START} and Q = {Q_START} to start",
+    "* Drive the codes through 1 kohm",
+    "* The codes also sit on two unloaded nodes, so that the tables can name them.",
+    "Vfcode fcode_level 0 {fcode}",
+    "Vqcode qcode_level 0 {qcode}",
 ]
-lines += code_pins("f", F_BITS, F_START)
-lines += code_pins("q", Q_BITS, Q_START)
+lines += code_pins("f", F_BITS)
+lines += code_pins("q", Q_BITS)
 lines += [
     "",
     "* Place the DACs as in the channel",
@@ -78,11 +67,33 @@ lines += [
     "",
     "* Load each output with the input it drives in the channel",
     "* Each current is read through a 0 V source, and the signal pins sit at common mode.",
+    "* A VDTA stage's IBF pin is its four diode strips, beside picoamperes of gate leakage into its",
+    "* other strips. The rest of the stage is left out, because with it every code fell to source",
+    "* stepping (6 minutes a corner) and at ss, 0 C and 1.32 V did not finish.",
+]
+lines += strip("vdta_bias_strip", 32, 1.0, "The strip of ip/vdta_first.spice, 32 segments of 1/0.13 um")
+lines += [
+    ".subckt vdta_bias_input IBF VSS",
+    *[f"Xdiode_{k} IBF IBF VSS VSS vdta_bias_strip" for k in range(1, 5)],
+    ".ends vdta_bias_input",
 ]
 for output, instance, label in LOADS:
     lines += [f"* {label}", f"Vmeter_{output} {output} load_{output} 0", instance]
 
-f_outputs = ["ibf1", "ibf2", "ifq", "ibuf"]
+f_readings = [(output, f"i(vmeter_{output})") for output in ("ibf1", "ibf2", "ifq", "ibuf")]
+f_readings.append(("f0dac_idd", "-i(vdd_f0)"))
+q_readings = [("iin", "i(vmeter_ifq)"), ("iout", "i(vmeter_iout)"), ("qdac_idd", "-i(vdd_q)")]
+
+
+def table(name, readings, level):
+    """Control lines that write one row of a code table from the operating point."""
+    lines = ["setplot new", f"let code = const.reading_{level}", "setscale code"]
+    lines += [f"let {reading} = const.reading_{reading}" for reading, _ in readings]
+    lines.append(f"wrdata {name}_{{$case}}.txt " + " ".join(reading for reading, _ in readings))
+    return lines
+
+
+readings = [("fcode", "v(fcode_level)"), ("qcode", "v(qcode_level)")] + f_readings + q_readings
 lines += [
     "",
     ".control",
@@ -91,59 +102,22 @@ lines += [
     "set wr_vecnames",
     "",
     "* Start every reading below zero",
-    "* An unsolved code then fails the post script. A failed analysis leaves the earlier plot",
-    "* current, so every plot goes first, and the readings live in the constants plot, which",
-    "* destroy leaves alone.",
+    "* An unsolved code then fails the post script. The readings live in the constants plot.",
     "setplot const",
-    "let vhigh = @vdd[dc]",
 ]
-lines += [f"let f_sweep_{output} = 0*vector({2 ** F_BITS}) - 1" for output in f_outputs]
-lines.append(f"let f_sweep_idd = 0*vector({2 ** F_BITS}) - 1")
-lines += [f"let q_sweep_{name} = 0*vector({2 ** Q_BITS}) - 1" for name in ("iin", "iout", "idd")]
+lines += [f"let reading_{reading} = 0*vector(1) - 1" for reading, _ in readings]
 lines += [
     "",
-    f"* Step every F code at Q = {Q_START}",
-    "let n = 0",
-    f"while n lt {2 ** F_BITS}",
+    "* Read the operating point",
+    "* The continuation's check of the solution leaves it as the first plot. A second op here",
+    "* would start over and, at ss and 0 C, fail at some codes.",
+    "setplot op1",
 ]
-lines += set_code("f", F_BITS)
-lines += ["  destroy all", "  op"]
-lines += [f"  let f_sweep_{output}[n] = i(vmeter_{output})" for output in f_outputs]
-lines += ["  let f_sweep_idd[n] = -i(vdd_f0)", "  setplot const", "  let n = n + 1", "end"]
-lines += ["", f"* Step every Q code at F = {F_START}"]
-lines += hold_code("f", F_BITS, F_START)
-lines += ["let n = 0", f"while n lt {2 ** Q_BITS}"]
-lines += set_code("q", Q_BITS)
-lines += [
-    "  destroy all",
-    "  op",
-    "  let q_sweep_iin[n] = i(vmeter_ifq)",
-    "  let q_sweep_iout[n] = i(vmeter_iout)",
-    "  let q_sweep_idd[n] = -i(vdd_q)",
-    "  setplot const",
-    "  let n = n + 1",
-    "end",
-    "",
-    "* Write the tables for the post script",
-    "setplot new",
-    f"let code = vector({2 ** F_BITS})",
-    "setscale code",
-]
-lines += [f"let {output} = const.f_sweep_{output}" for output in f_outputs]
-lines += [
-    "let f0dac_idd = const.f_sweep_idd",
-    "wrdata dac_codes_f0.txt " + " ".join(f_outputs) + " f0dac_idd",
-    "setplot new",
-    f"let code = vector({2 ** Q_BITS})",
-    "setscale code",
-    "let iin = const.q_sweep_iin",
-    "let iout = const.q_sweep_iout",
-    "let qdac_idd = const.q_sweep_idd",
-    "wrdata dac_codes_q.txt iin iout qdac_idd",
-    ".endc",
-    "",
-    ".end",
-]
+lines += [f"let reading_{reading}[0] = {expression}" for reading, expression in readings]
+lines += ["", "* Write the tables for the post script"]
+lines += table("dac_codes_f0", f_readings, "fcode")
+lines += table("dac_codes_q", q_readings, "qcode")
+lines += [".endc", "", ".end"]
 # Write beside this script, or into the folder given
 folder = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).parent
 folder.mkdir(parents=True, exist_ok=True)

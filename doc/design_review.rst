@@ -19,7 +19,7 @@ Findings of the first review
      - A stacked complementary FCS with cascoded outputs leaves each pair a VGS window of about 75 mV at 1.08 V, while the pair's VGS moves about 0.27 V over corners and the 64:1 bias range.
      - Blocks the design
      - Every FCS stage of ``ip/vdta.spice`` folds both pairs into cascoded branches whose fold currents are copies of the stage's own bias. The PMOS tails have no cascode, because at ss_cold and 110 nA a cascode was pushed into triode.
-     - ``vdta_dc`` prints ``vds_margin_mv``, the smallest VDS - VDSsat of the saturated devices at 1.5 nA and 110 nA in both stages (row ``vdta_headroom``). ``tune`` at ss_hot and ``qsweep`` at ff_hot. ``tune`` at ss_cold gives no figure yet, because no operating point of the channel converges there, and stays listed.
+     - ``vdta_dc`` prints ``vds_margin_mv``, the smallest VDS - VDSsat of the saturated devices at 1.5 nA and 110 nA in both stages (row ``vdta_headroom``). ``tune`` at ss_hot and ss_cold, and ``qsweep`` at ff_hot.
    * - 2
      - The flipped voltage follower's input device is in triode at VCM = VDD/2, so the gain falls by 3 to 30 dB.
      - Blocks the design
@@ -33,13 +33,13 @@ Findings of the first review
    * - 4
      - Units switched at their gates keep 2 to 9 % of their current at ff_hot, so f0 at F = 0 lands between 470 Hz and 1.3 kHz, and a model fed (F+1) Iu errs by the leakage.
      - Misses rows
-     - Each f0 DAC unit has a series drain switch, built as a PMOS tee with a PMOS clamp, and is never switched at its gate. The model is not built yet. It must read the DAC's current per code from a DC sweep at the same corner.
-     - ``dac_codes`` prints ``ibf1_f0_ratio`` (IBF1 at F = 0 over Iu) and ``f0dac_inl_lsb`` over all 64 codes (row ``f0dac_linearity``). ``tune`` at ff_hot. The model bench is listed in ``signoff/pending``.
+     - Each f0 DAC unit has a series drain switch, built as a PMOS tee with a PMOS clamp, and is never switched at its gate. The model reads the DAC's current at every code from an operating point of each code at the same corner.
+     - ``dac_codes`` prints ``ibf1_f0_ratio`` (IBF1 at F = 0 over Iu) and ``f0dac_inl_lsb`` over all 64 codes (row ``f0dac_linearity``). ``tune`` at ff_hot. ``model`` compares the model with the transistors at F = 0, 3, 9, 21, 42 and 63 (row ``model_f0``).
    * - 5
      - Offsets of VDTA1 and of the damping stage move the VDTA2 first stage off the centre of its tanh, which spreads f0 and can kill the channel at Q code 15.
      - Misses rows
      - Input devices of 10 um^2 (NMOS) and 15 um^2 (PMOS) for about 3 mV of offset sigma per FCS.
-     - ``bp`` prints ``bp_offset_mv`` beside ``f0_hz`` in each of its 30 mismatch samples (row ``f0_sigma``). The qsweep under mismatch has not been run yet and stays listed.
+     - ``bp`` prints ``bp_offset_mv`` beside ``f0_hz`` in each of its 30 mismatch samples (row ``f0_sigma``). ``qsweep_mismatch`` gives the spread of f0 over Q codes 0, 7 and 15 in each of 30 mismatch samples (row ``q_sweep_mismatch``, at most 5 %).
    * - 6
      - The follower's loop has about 12 degrees of phase margin with the 2 pF load.
      - Misses a row
@@ -121,8 +121,8 @@ The first whole channel was run on a clean clone, read as a designer would, and 
    * - 5
      - ``dac_codes`` loaded the DAC outputs with stand-in diodes, 0.464 V against 0.532 V of the real IBF at 104 nA at ss_cold.
      - Misses a row
-     - The DAC outputs drive three ``vdta_first`` bias inputs and the buffer, as in the channel.
-     - ``dac_codes`` (rows ``f0dac_linearity`` and ``qdac_linearity``).
+     - Each DAC output drives what it drives in the channel: a VDTA stage's bias input, its four diode strips, and the buffer itself. With three whole ``vdta_first`` cells the code sweep did not finish at ss_cold (design notes); the rest of the stage adds picoamperes of gate leakage. Each code is solved from the last code's solution by continuation.
+     - ``dac_codes`` (rows ``f0dac_linearity`` and ``qdac_linearity``), 0.068 and 0.160 LSB at tt against 0.072 and 0.160 LSB with the whole cells as loads.
    * - 6
      - ``buffer_loop`` and ``buffer_dc`` held the input at VCM without the channel's XD and VOUT wire loads, while bp swings about 0.12 V either side at 30 mVpp and Q code 0.
      - Misses a row
@@ -179,8 +179,8 @@ Findings of the review of the revised plan
    * - 13
      - Dynamic range below the stretch row.
      - Stretch row
-     - The input stages were decided before drawing: the design notes give the multi-tanh attempt and its figures.
-     - ``make dynamic-range`` (``runs/dynamic_range.toml``, outside CI).
+     - A 1:4 multi-tanh doublet in every stage was simulated on the schematic at every corner: it gives 49.3 dB at tt but 85 to 104 uVrms of noise against the binding 80 uVrms, so the drawn single pairs stay. The design notes give its THD, noise, current and f0 at every corner.
+     - ``model`` gives ``dr_db`` at every corner (row ``dynamic_range``, stretch, model's 1 % point over the transistors' noise); ``make dynamic-range`` (``runs/dynamic_range.toml``, outside CI) checks it on the transistors.
    * - 14
      - Interdigitated stacks could not match the schematic in LVS.
      - Blocks LVS

@@ -20,3 +20,15 @@ def nstack(prefix, top, gate, n, w, l, m, note):
     for i in range(n):
         out.append(mos(f"{prefix.upper()}{i+1}", nodes[i], gate, nodes[i+1], "VSS", "nmos", w, l, m, note if i == 0 else ""))
     return out
+
+
+def strip(name, segments, width, reason, length=0.13):
+    """One active strip with its gates in series and no contacts between them."""
+    lines = [f"* {reason}", f".subckt {name} D G S B"]
+    nodes = ["D"] + [f"n{k}" for k in range(1, segments)] + ["S"]
+    inner = f"as={width*0.18:.3g}p ad={width*0.18:.3g}p ps=0.36u pd=0.36u"
+    for k in range(segments):
+        source_drain = geometry(width) if k in (0, segments - 1) else inner
+        lines.append(f"XM{k+1} {nodes[k]} G {nodes[k+1]} B sg13_lv_nmos w={width:g}u l={length:g}u {source_drain}")
+    lines.append(f".ends {name}")
+    return lines

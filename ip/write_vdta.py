@@ -4,27 +4,13 @@
 import pathlib
 import sys
 
-from devices import geometry, mos
+from devices import mos, strip
 
-SEGMENT_L = 0.13
-
-# Strips of series 0.13 um NMOS segments: name, segments, width in um, reason
+# Strips of series NMOS segments: name, segments, width in um, reason
 STRIPS = [
     ("nstrip32", 32, 1.0, "IB/4, the unit of every NMOS mirror"),
     ("nstrip24", 24, 0.5, "NMOS cascode diode"),
 ]
-
-
-def strip(name, segments, width, reason):
-    """One active strip with its gates in series and no contacts between them."""
-    lines = [f"* {reason}", f".subckt {name} D G S B"]
-    nodes = ["D"] + [f"n{k}" for k in range(1, segments)] + ["S"]
-    inner = f"as={width*0.18:.3g}p ad={width*0.18:.3g}p ps=0.36u pd=0.36u"
-    for k in range(segments):
-        source_drain = geometry(width) if k in (0, segments - 1) else inner
-        lines.append(f"XM{k+1} {nodes[k]} G {nodes[k+1]} B sg13_lv_nmos w={width:g}u l={SEGMENT_L:g}u {source_drain}")
-    lines.append(f".ends {name}")
-    return lines
 
 
 def strips(name, d, g, s, count, note="", strip_name="nstrip32"):

@@ -314,3 +314,28 @@ def test_dac_tables_swapped_fail():
 def test_unknown_kind_fails(tmp_path):
     code, figures, _ = run_script(tmp_path, "peak", "file.txt")
     assert code != 0 and not figures
+
+
+def split_rows(source, folder, stem):
+    """One table a code, as the continuation's code sweep writes them."""
+    lines = source.read_text().splitlines()
+    for code, row in enumerate(lines[1:]):
+        (folder / f"{stem}{code}.txt").write_text(lines[0] + "\n" + row + "\n")
+
+
+def test_dac_tables_of_one_row_a_code(tmp_path):
+    split_rows(CASES / "dac_table_f0_planted.txt", tmp_path, "f_code")
+    split_rows(CASES / "dac_table_q_clean.txt", tmp_path, "q_code")
+    code, figures, error = run_script(tmp_path, "dac", "f_code{code}.txt", "q_code{code}.txt")
+    assert code == 0, error
+    figures = single(figures)
+    assert figures["f0dac_inl_lsb"] == pytest.approx(1.0, abs=1e-5)
+    assert figures["qdac_inl_lsb"] == pytest.approx(0.0, abs=1e-5)
+
+
+def test_dac_code_table_missing_fails(tmp_path):
+    split_rows(CASES / "dac_table_f0_clean.txt", tmp_path, "f_code")
+    split_rows(CASES / "dac_table_q_clean.txt", tmp_path, "q_code")
+    (tmp_path / "f_code40.txt").unlink()
+    code, figures, error = run_script(tmp_path, "dac", "f_code{code}.txt", "q_code{code}.txt")
+    assert code != 0 and not figures and "f_code40.txt" in error

@@ -14,9 +14,13 @@ These notes keep each failure met while the channel was designed, with its cause
 
 **No operating point at ss_cold.** At ss and 0 C ngspice found no operating point of the whole channel: source stepping failed at every source factor, and the transient start ended in a collapsed time step or, worse, "successfully" in a dead state with VOUT near 0 V. Gmin stepping, gmin of 1e-15 and 1e-10, rshunt, reltol of 1e-4, itl4 of 100, `optran`'s own supply ramp and a bias on VDTA1's idle second stage did not help. What converges is continuation: the benches that need an operating point (bp, tune, qsweep, qsweep_mismatch, noise, psrr) run through `benches/continuation.py`, which solves the channel with the typical models at 27 C, then with the corner's models at 27 C, then at the corner, each step started from every node voltage of the last as `.nodeset` lines. Plain Newton then converges in seconds at every corner. The script fails the bench unless VOUT lies 0.05 to 0.4 V below VCM and bp within 50 mV of VCM in every step, so a dead state cannot pass. It runs at every corner alike.
 
-**Continuation across codes.** Node sets from one code do not carry to another at ss_cold: tune's F = 63 from the F = 0 solution ran for more than ten minutes, and the Q sweep through all sixteen codes in one deck did not finish in 30 minutes. Each code is therefore a case of its own (`--case`), solved from 27 C again; the Q sweep takes 16 cases.
+**Continuation across codes.** Node sets from one code do not carry to another at ss_cold: tune's F = 63 from the F = 0 solution ran for more than ten minutes, and the Q sweep through all sixteen codes in one deck did not finish in 30 minutes. Each code is therefore a case of its own (`--case`), solved from 27 C again; the Q sweep takes 16 cases. Starting each Q code at the corner from the last code's solution (`--chain`) did not help either: at ss_cold Q code 1 ran for more than 7 minutes from Q code 0's solution. The DACs alone do converge that way (below).
 
-**Corner's models at 27 C failed too.** With the PMOS mirror at 20 um long (below), the step at ss and 27 C failed as well, while the typical models at 27 C converged. The first step therefore uses the typical models, and the 20 um mirror was dropped.
+**Corner's models at 27 C failed too.** With the PMOS mirror at 20 um long (below), the step at ss and 27 C failed as well, while the typical models at 27 C converged. The first step therefore uses the typical models, and the 20 um mirror was dropped. With the drawn sizes the step from the typical solution to ss at 27 C still stuck at the corner ss_cold_fast_passives of `runs/crossings.toml`: tune did not get past that step. A step with the MOS models halfway between typical and the corner now comes between: `benches/continuation.py` writes a library section whose parameters are the mean of the kit's `mos_tt` and the corner's section. Each step then converges in about 5 s, and tune takes 68 s at ss_cold and at ss_cold_fast_passives.
+
+**DAC code sweep at ss_cold.** `dac_codes` stepped all 80 codes in one deck with `alter` and `op`, and each `op` starts over. With three whole `vdta_first` cells as loads every code fell to source stepping (6 minutes at tt), and at ss, 0 C and 1.32 V the bench did not finish in 30 minutes. The loads are now each stage's bias input alone, its four diode strips (the rest of the stage adds only picoamperes of gate leakage); that took 1 minute at tt, but at ss_cold code 9 still failed, by source stepping and by the transient start, with `itl1=1000`, `srcsteps=100` and `gminsteps=20` alike. A DC sweep of a behavioural code source failed in source stepping (its bits jump), and a transient that steps the codes stopped at the first edge with a time step too small at `iref`. What works is continuation across codes: each code is a case of its own that starts from the last code's solution (`--chain --sweep` of `benches/continuation.py`), and the deck reads the continuation's own operating point, because a second `op` in the same run starts over and failed at F = 39. The bench takes about 3 minutes at tt and 4 at ss_cold, and gives 0.068 LSB (f0 DAC) and 0.160 LSB (Q DAC) at tt against 0.072 and 0.160 with the whole cells as loads.
+
+**PSRR at ss_hot.** The channel gives 36.6 dB at 100 Hz at ss_hot (extracted core) against the stretch 40 dB. Feeding the supply ripple to one block at a time (scratch runs of `benches/psrr.sp`), the shares are: output buffer 36.7 dB, VDTA1 60.3 dB, f0 DAC 62.7 dB, reference current 64.5 dB, VDTA2 76.5 dB and Q DAC 134 dB, so the buffer's supply path sets the figure. One attempt, a longer PMOS source and diode stack in the buffer (3 to 5 units), gave 32.2 dB, worse; why was not analysed further. The buffer stays as it was and the row stays a listed stretch miss.
 
 **gmin moved the bias.** ngspice's gmin acts on the PSP devices only from the second analysis on, as a conductance at each gate, and each VDTA bias line drives 736 gates of its strips. At the default 1e-12 that moved the f0 of every analysis after the first by several percent at F = 0. Every configuration that simulates the channel sets `gmin=1e-14`; 1e-15 stopped the supply-ramp transient at ss_cold. The bias line's own gate leakage is real. `make gate-leakage` feeds one stage's IBF with 1.68 nA (F = 0) and compares the diode's channel current with it; the line loses (model's leakage, first analysis / with gmin in a later one):
 
@@ -30,11 +34,23 @@ These notes keep each failure met while the channel was designed, with its cause
 
 The lines at higher codes carry more current over the same gates, so their share falls as 1/(F+1). Fewer, longer segments would lower the gate count, but unequal strips do not mirror by their width (under VDTA), so the unit strip stays.
 
-**Operating point tolerance.** At the default abstol of 1 pA, the plain operating point and the continuation gave f0 of 2007.9 and 2006.3 Hz at tt, 0.08 % apart, because 1 pA is 0.06 % of the 1.7 nA unit. With `abstol=1e-14` in the `[spice]` options they agree within 0.02 % (`make continuation-check`). abstol of 1e-15 stopped the supply-ramp transient at ss_cold.
+**Operating point tolerance.** At the default abstol of 1 pA, the plain operating point and the continuation gave f0 of 2007.9 and 2006.3 Hz at tt, 0.08 % apart, because 1 pA is 0.06 % of the 1.7 nA unit. With `abstol=1e-14` in the `[spice]` options they agree within 0.02 % (`make continuation-check`, extracted VDTA and capacitor): f0 is 2003.7 Hz as the first analysis after loading, 2003.4 Hz from an `ac` after an `op` and 2003.8 Hz by continuation at tt, and 2424.1, 2423.8 and 2424.1 Hz at ff_cold; the integrated noise is 69.999 uVrms at tt and 67.557 and 67.556 uVrms at ff_cold, plain and by continuation. abstol of 1e-15 stopped the supply-ramp transient at ss_cold.
 
 **Start-up transient at ss_cold.** With the drawn strips in the schematic (below), the channel's supply-ramp transient at ss_cold stopped with a time step too small at node vcm, between 130 and 660 us, at a 200 us and a 1 ms ramp, with gmin of 1e-12, with reltol of 1e-5, with trap integration and with IREF ramped after VDD. A maximum time step of 1 us passes the start-up: the channel bench now uses it, as the THD bench already did.
 
 **VDTA bench at ss_cold.** The VDTA bench found no operating point at ss_cold from 0 V. It sets node sets on each stage's inner nets at the levels of the ss_hot solution, from which every bias point converges.
+
+**Dynamic range and the doublet.** At tt the channel reaches 1 % THD at 37.2 mVpp in (11.2 mVrms out) over 70.0 uVrms of noise, 44.1 dB against the stretch 46 dB (`make dynamic-range`, schematic; the model bench gives 44.07 dB). The weak-inversion tanh of the input pairs sets the THD, so a 1:4 multi-tanh doublet was tried in every stage, on the schematic in a scratch copy, after the single-pair stage had been drawn: two cross-coupled pairs a polarity (4 + 1 and 1 + 4 units of 5/1 um NMOS and 15/0.5 um PMOS), each on a tail of 0.75 IB, fold sources of 1.25 IB and output cascodes of twice the width. A 1:4 doublet gives 4A/(1+A)^2 = 0.64 of a single pair's gm for its tail current, so the two tails give 0.96, and vdta_gm measured 0.973 at tt. Single pair against doublet, 2 kHz code, Q code 7:
+
+| Corner | f0 (Hz) | THD at 30 mVpp | 1 % THD input | Noise | DR | Supply |
+|---|---|---|---|---|---|---|
+| tt | 2013.2 / 1949.7 | 0.647 / 0.027 % | 37.2 / 91.6 mVpp | 70.0 / 93.6 uVrms | 44.1 / 49.3 dB | 0.618 / 0.693 uA |
+| ss_hot | 1600.4 / 1555.1 | 0.438 / 0.024 % | not run | 71.6 / 96.9 uVrms | not run | 0.618 / 0.693 uA |
+| ff_cold | 2435.7 / 2348.4 | 0.697 / 0.043 % | not run | 67.6 / 90.9 uVrms | not run | 0.615 / 0.688 uA |
+| ss_cold | 2019.6 / 1982.9 | 0.782 / 0.020 % | 33.9 / 83.5 mVpp | 63.5 / 85.2 uVrms | 44.0 / 49.3 dB | 0.614 / 0.688 uA |
+| ff_hot | 1935.5 / 1876.0 | 0.509 / 0.056 % | 41.9 / 102.0 mVpp | 76.9 / 103.7 uVrms | 44.4 / 49.5 dB | 0.633 / 0.707 uA |
+
+The doublet's 1 % point at ss_cold is interpolated from two hand runs of the distortion deck, at 82 and 86 mVpp, because the bench's own transient stopped at 257 us with a time step too small at vcm. The doublet meets the dynamic range but fails the noise row, at most 80 uVrms, at every corner: the PMOS reference's noise reaches the outputs through fold sources of 1.25 IB instead of 0.75 IB (2.6 times its power), and the folds themselves give 1.7 times theirs. It also leaves the fold sources 4.6 UT at ff_cold and the smallest headroom 15.4 mV, and at ss_cold at 1.5 nA its stage bench found no operating point. The noise row binds and the dynamic range is a stretch row, so the single pairs stay, as drawn; the dynamic range stays a listed stretch miss. Larger capacitors with larger currents would raise both, and were not tried.
 
 ## VDTA
 
@@ -75,3 +91,23 @@ The lines at higher codes carry more current over the same gates, so their share
 **Leaky filter capacitors.** MOS gate capacitors leak nanoamperes at these gate areas, so the compensation and filter capacitors are cap_cmim only.
 
 **Noise of a narrow input device.** An input device of W/L 0.3 ran in moderate inversion and raised the buffer's noise. W/L of 1 (6/6 um) keeps it near weak inversion. The buffer still adds 16 to 17 uV with an ideal bias source, above its 10 uV budget, and the PSP gate noise term (igig) is a visible part of it.
+
+**Headroom at ff_hot over bp's swing.** Stepped over the input range that bp reaches (VCM - 0.12 V to VCM + 0.12 V), the follower's input device keeps V(XD) - V(OUT) of only 0.055 V at ff_hot at the top of the range, against the project's 0.1 V, while at ss_cold the loop gain at the bottom of the range is only 3.8 dB, because XD comes within about 0.14 V of VDD and the PMOS source above it leaves saturation (`buffer_dc` and `buffer_loop`; `make crossings` at ss_cold_fast_passives). XD sits at the shunt device's VGS plus the level shift, which spreads by 0.44 V over the corners. Three attempts, each at ff_hot, ss_cold and ss_hot in a scratch copy:
+
+| Attempt | Headroom at ff_hot | ss_cold and ss_hot |
+|---|---|---|
+| Level shifter 1/10 um instead of 4/10 um | 0.109 V | loop gain below 0 dB at the bottom step at both |
+| Level shifter 2/10 um | 0.083 V | loop gain below 0 dB at the bottom step at both |
+| Input device 6/12 um instead of 6/6 um | 0.069 V | loop closes, 66.2 and 68.9 deg |
+
+None meets the row without losing the loop at the slow corners, so the buffer stays as it was and the row stays listed with its figure of 0.055 V. Near the top of bp's swing at Q code 0 and ff_hot the input device therefore runs near triode; the THD row, at Q code 7, keeps bp within about 15 mV of VCM. A follower whose XD does not follow the shunt device's threshold would be the fix.
+
+## Model
+
+**Stage curve is not one tanh.** The first fit took the stage's IB from the ends of its DC sweep and n from its transconductance at balance, which gave IB = 0.50 IBF and n = 0.64 at tt, and the model reached 1 % THD at 20.0 mVpp against 37.2 mVpp from the transistors' distortion transients (`make dynamic-range`, schematic). Below about 0.45 IBF the stage follows IBF tanh(v/(2 n UT)) with n = 1.28 to within 1 %, and there it clips hard at 0.50 IBF, where a fold source runs out. A tanh of a tanh, fitted within 60 mV of balance, pinned its IB at the end of the search. The model now clips IB tanh(v/(2 n UT)) at the limit IL, with IL from the ends and IB from the points below the clip (n = 1.155 and IB = 0.90 IBF at tt, the same gm), and gives 37.13 mVpp and 11.18 mVrms out against 37.20 mVpp and 11.20 mVrms of the transistors (run `signoff sim signoff/alpiq.toml model --corner tt`, extracted VDTA and capacitor).
+
+**Euler step moved the peak.** With lp stepped first and bp from the new lp, the model's peak against its own linear equations was 0.31 % high at 500 steps a period (`tests/test_model.py`), because the damping acts a step late. The midpoint rule brings it within 0.2 %.
+
+**Nodes started at 0 V.** The model's `initial` block read VCM before the bench had set it, so lp and bp started at 0 V and the settling hid it. Both nodes now start at VCM on the first step.
+
+**Characterisation at ss.** A DC sweep of the stage from one end fell to source stepping at every point and took 7 minutes at tt; each half now starts from balance and takes about 7 s. A deck with the five stages, the capacitor and the buffer found no operating point at ss and 27 C in 5 minutes, while each stage alone converged in about 5 s. The deck now holds one stage, run at each bias in turn from the 2 kHz code's bias down and then up, and the characterisation takes 46 s at ss_cold.

@@ -1,0 +1,70 @@
+# ALPIQ at the crossings of the corner ranges
+
+The locked corners pair slow transistors with cold and the low supply, fast ones with hot and the high supply, and the passives with the transistors. These four corners cross them. You run them with `make crossings`, outside CI (about 55 minutes on one core); `runs/crossings.toml` holds them, and each bench writes into `build/crossings/BENCH.CORNER`.
+
+| Corner | MOS | Supply | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| ff_hot_low_supply | ff | 1.08 V | 70 C | bcs |
+| ss_cold_high_supply | ss | 1.32 V | 0 C | wcs |
+| ss_cold_fast_passives | ss | 1.08 V | 0 C | bcs |
+| ff_hot_slow_passives | ff | 1.32 V | 70 C | wcs |
+
+Every figure below comes from one `make crossings` run on the netlists of this commit: the VDTA stage and the capacitor extracted from their layouts, the DACs and the buffer from the schematic, and `vdta_dc` from the schematic (`--schematic`), because it probes devices. The dac_codes figures at ss_cold_high_supply come from a second run of that bench alone, after the first failed (below). The limits beside each bench are those of the locked corners, for comparison; nothing here is signed off.
+
+## Band-pass at the 2 kHz code (bp)
+
+| Figure | ff_hot_low_supply | ss_cold_high_supply | ss_cold_fast_passives | ff_hot_slow_passives |
+|---|---|---|---|---|
+| f0 (Hz) | 1885.1 | 2049.3 | 2450.1 | 1580.4 |
+| Q | 1.035 | 0.984 | 0.989 | 1.029 |
+| Peak gain (dB) | -0.897 | -1.195 | -1.202 | -0.923 |
+| bp offset (mV) | 0.432 | -0.114 | -0.185 | 0.492 |
+
+## Tuning range (tune)
+
+| Figure | ff_hot_low_supply | ss_cold_high_supply | ss_cold_fast_passives | ff_hot_slow_passives |
+|---|---|---|---|---|
+| f0 at F = 0 (Hz), at most 500 | 188.7 | 205.3 | 245.6 | 158.7 |
+| f0 at F = 63 (Hz), at least 8000 | 12093 | 13015 | 15545 | 10155 |
+| Q at F = 0 | 0.997 | 0.982 | 0.987 | 0.983 |
+| Q at F = 63 | 1.091 | 0.983 | 0.990 | 1.087 |
+
+## DAC codes (dac_codes)
+
+| Figure | ff_hot_low_supply | ss_cold_high_supply | ss_cold_fast_passives | ff_hot_slow_passives |
+|---|---|---|---|---|
+| f0 DAC INL (LSB), at most 0.5 | 0.179 | 0.035 | 0.035 | 0.218 |
+| Q DAC INL (LSB), at most 0.5 | 0.390 | 0.385 | 0.326 | 0.336 |
+| Unit current (nA) | 1.669 | 1.694 | 1.676 | 1.691 |
+| IBF1 at F = 0 over the unit | 0.994 | 0.998 | 0.998 | 0.993 |
+| f0 DAC supply current (nA) | 138.6 | 128.8 | 127.5 | 141.7 |
+| Q DAC supply current (nA) | 35.1 | 34.2 | 33.8 | 36.1 |
+
+## Output buffer (buffer_dc, buffer_loop)
+
+| Figure | ff_hot_low_supply | ss_cold_high_supply | ss_cold_fast_passives | ff_hot_slow_passives |
+|---|---|---|---|---|
+| V(XD) - V(OUT) at VCM - 0.12 V (V) | 0.391 | 0.596 | 0.740 | 0.263 |
+| V(XD) - V(OUT) at VCM (V) | 0.262 | 0.482 | 0.593 | 0.155 |
+| V(XD) - V(OUT) at VCM + 0.12 V (V), at least 0.1 | 0.155 | 0.374 | 0.480 | **0.055** |
+| OUT at VCM (V) | 0.419 | 0.417 | 0.311 | 0.523 |
+| Gain at 2 kHz (dB) | -1.156 | -1.031 | -1.075 | -1.144 |
+| Supply current (nA) | 152.8 | 155.2 | 152.4 | 154.8 |
+| Phase margin, worst step (deg), at least 45 | 62.1 | 63.7 | 65.7 | 64.5 |
+| Loop gain at DC, VCM - 0.12 V step (dB) | 37.8 | 45.6 | **3.8** | 49.6 |
+| Crossover, worst step (kHz) | 48.7 | 54.3 | 62.5 | 41.0 |
+
+## VDTA bias (vdta_dc, schematic)
+
+| Figure | ff_hot_low_supply | ss_cold_high_supply | ss_cold_fast_passives | ff_hot_slow_passives |
+|---|---|---|---|---|
+| Smallest VDS - VDSsat (mV), at least 0 | 42.8 | no figure | 39.9 | 42.8 |
+| Smallest diode VGS (UT), at least 5 | 5.13 | no figure | 14.04 | 5.14 |
+| Fold source VSD (UT) | 5.40 | no figure | 5.65 | 5.40 |
+| Slope factor n | 1.300 | no figure | 1.269 | 1.287 |
+
+## What failed
+
+- **vdta_dc at ss_cold_high_supply** found no operating point: source stepping and the transient start both failed. Its node sets come from the ss_hot solution, which carries the locked corners but not this one. The channel itself converges there (bp and tune above), so this is the block bench's start, not the circuit.
+- **dac_codes at ss_cold_high_supply** failed in the first run: at several codes the start from the last code's solution failed and the bench fell back to the steps from 27 C, as it should, but the note that said so carried ngspice's error lines, and signoff fails a command that prints them. The note now names the failed run's log instead, and the second run gave the figures above.
+- **buffer_dc at ff_hot_slow_passives** leaves 0.055 V of headroom at the top of bp's swing, as at the locked ff_hot, and **buffer_loop at ss_cold_fast_passives** has 3.8 dB of loop gain at the bottom of it; `doc/design_notes.md` gives the three attempts at the buffer.

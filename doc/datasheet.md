@@ -1,0 +1,136 @@
+# ALPIQ datasheet
+
+ALPIQ is one channel of a band-pass filter bank for a hearing-aid or acoustic-sensing chip on IHP SG13G2. It is a second-order band-pass biquad of two voltage differencing transconductance amplifiers (VDTAs) and two grounded 20 pF MIM capacitors, biased from nanoampere current DACs. You tune its centre frequency with a 6-bit code and its Q with a 4-bit code, and a change of Q leaves f0 in place. It draws about 0.6 uA from 1.2 V.
+
+This guide is for you if you place one channel on a chip: what to connect, how the codes set f0 and Q, what the channel does over the corners, and how to simulate it in a chip-level simulation with its real-number model.
+
+## Block diagram
+
+```
+ IREF ─► f0 DAC ─┬─ IBF1 ─► VDTA1  one stage      VP=VCM  VN=bp  ─► ZP ─► lp ── C1 ── VSS
+  F5..F0         │                 ZN ─► VCM
+                 ├─ IBF2 ─► VDTA2  first stage  VP=lp   VN=VIN ─► ZP ─► bp ── C2 ── VSS
+                 │                 second stage bp against VR=VCM, XN ─► bp; ZN, XP ─► VCM
+                 ├─ IFQ ──► Q DAC (Q3..Q0) ─► IBS of VDTA2
+                 └─ IBUF ─► output buffer: bp ─► VOUT (2 pF)
+```
+
+The circuit is the VDTA band-pass biquad of "Electronically Tunable Resistorless Mixed Mode Biquad Filters" (Yeşil and Kaçar, Radioengineering, 2013), Section 2, eq. 8 to 10, with the input on V2. Each VDTA stage is a weak-inversion complementary floating current source with folded, cascoded outputs, because output conductance at the integrating nodes pulls f0 and Q ("Tunable Universal Filter with Current Follower and Transconductance Amplifiers and Study of Parasitic Influences", Jeřábek, Šotner and Vrba, Journal of Electrical Engineering, 2011, Sections 5 and 6).
+
+## Pins
+
+| Pin | Kind | Connect to |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V; the channel is specified from 0 to 70 C |
+| VIN | analog input, gate only | the signal, DC at VCM, 30 mVpp nominal |
+| VCM | reference input | VDD/2 from the chip's reference, free of supply ripple |
+| IREF | current input, sunk | 50 nA from a source of high output impedance |
+| F5 to F0 | static digital | the f0 code, VSS or VDD |
+| Q3 to Q0 | static digital | the Q code, VSS or VDD |
+| VOUT | analog output | the next stage, up to 2 pF; DC about 0.19 V below VCM at tt |
+
+## Codes
+
+With gm1 and gm2 for the two integrating stages and gq for the damping stage,
+
+    bp/VIN = -s (gm2/C2) / (s^2 + s gq/C2 + gm1 gm2/(C1 C2))
+    f0 = sqrt(gm1 gm2/(C1 C2))/(2 pi)      Q = sqrt(gm1 gm2 C2/C1)/gq      peak gain at bp = gm2/gq
+
+Each stage's gm is IB/(2 n UT) in weak inversion, and the f0 DAC gives each integrating stage IB = (F+1) Iu, so
+
+    f0 = (F + 1) Iu / (4 pi n UT C)  = (F + 1) x about 200 Hz at tt
+    Q  = 8/(Q + 1)
+
+with Iu = 1.69 nA from IREF = 50 nA, n = 1.28 and C = 20 pF at tt. F = 9 is the 2 kHz code and code 0 keeps one unit on, so the channel is never off. Q code 0 gives Q = 8, code 7 gives Q = 1 and code 15 gives Q = 0.5; the Q DAC copies the same current, so Q does not depend on F or on the corner to first order. The peak gain at bp equals Q, and VOUT follows bp through the buffer's gain of about 0.88 (-1.1 dB).
+
+f0 follows 1/(n UT C) over the corners: it is lowest at ss_hot and highest at ff_cold for a given code. The channel is untrimmed.
+
+The damping stage is sized for 1.5 to 110 nA. Codes with (F+1)(Q+1) below 8 or above 512 take it outside that range, where its headroom is not guaranteed at the corners. Every Q code is inside at the 2 kHz code, and Q code 7 is inside at every f0 code.
+
+## Electrical characteristics
+
+Every figure comes from `signoff run signoff/alpiq.toml` (and, where named, `signoff/vdta_first.toml`, `signoff/cint.toml` and `signoff/vdta_bias.toml`) on the tree of the commit that holds this datasheet, except the model's figures at ff_hot: in that run the model bench stopped at ff_hot on its own check of a stage's bias pin, whose bound was too tight for 0.2 nA at ff_hot, and they come from `signoff sim signoff/alpiq.toml model --corner ff_hot` after the bound was corrected. "Extracted" means the VDTA stages and the capacitors from their extracted layouts, with the DACs and the buffer from the schematic and estimated wire loads; "model" means the real-number model. Typical is tt (1.2 V, 27 C); minimum and maximum are over the five corners tt, ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner that gives each.
+
+| Parameter | Condition | Min | Typ | Max | Limit | View |
+|---|---|---|---|---|---|---|
+| f0 at the 2 kHz code | F = 9, Q code 7 | 1593.2 Hz (ss_hot) | 2003.8 Hz | 2424.1 Hz (ff_cold) | 1800 to 2200 Hz at tt | extracted |
+| f0 at the lowest code | F = 0 | 158.1 Hz (ss_hot) | 200.3 Hz | 242.4 Hz (ff_cold) | at most 500 Hz | extracted |
+| f0 at the highest code | F = 63 | 10.13 kHz (ss_hot) | 12.75 kHz | 15.50 kHz (ff_cold) | at least 8 kHz | extracted |
+| Q at the top setting | Q code 0, F = 9 | 8.05 (ss_cold) | 8.23 | 8.46 (ff_hot) | at least 3.4 | extracted |
+| Departure of Q from 8/(Q+1) | all 16 Q codes, F = 9 | 1.97 % (ss_cold) | 3.07 % | 3.53 % (ff_cold) | at most 10 % | extracted |
+| Spread of f0 over the Q codes | all 16 Q codes, F = 9 | 0.017 % (ff_hot) | 0.090 % | 0.84 % (ss_cold) | at most 5 % | extracted |
+| Gain VOUT/VIN at 2 kHz | 30 mVpp, F = 9, Q code 7, from a supply ramp | -2.37 dB (ss_hot) | -1.27 dB | -1.09 dB (ff_hot) | -4 to 2 dB | extracted |
+| VOUT below VCM | DC | 0.136 V (ff_hot) | 0.188 V | 0.229 V (ss_cold) | | extracted |
+| THD at VOUT | 30 mVpp at 2 kHz, F = 9, Q code 7 | 0.44 % (ss_hot) | 0.65 % | 0.79 % (ss_cold) | at most 1 % | extracted |
+| Output noise | 100 Hz to 20 kHz, F = 9, Q code 7 | 63.7 uVrms (ss_cold) | 70.0 uVrms | 76.9 uVrms (ff_hot) | at most 80 uVrms | extracted |
+| Supply current | F = 9, Q code 7, IREF included | | 0.618 uA | | at most 1.0 uA, tt | extracted |
+| PSRR | 100 Hz, F = 9, Q code 7 | 36.6 dB (ss_hot) | 56.4 dB | 58.7 dB (ff_cold) | at least 40 dB (stretch), missed | extracted |
+| f0 spread from mismatch | 30 fixed-seed samples, tt, F = 9 | | 3.26 % sigma/mean | | at most 4 % | extracted |
+| f0 shift over Q codes 0, 7, 15 under mismatch | 30 samples, tt, worst sample | | 3.80 % | | at most 5 % | extracted |
+| Buffer loop phase margin | 2 pF, input over bp's swing | 60.1 deg (ff_cold) | 62.4 deg | 70.4 deg (ss_hot) | at least 45 deg | schematic |
+| Buffer headroom V(XD) - V(OUT) | input over bp's swing | 0.055 V (ff_hot), missed | 0.273 V | 0.480 V (ss_cold) | at least 0.1 V | schematic |
+| f0 DAC INL | all 64 codes | 0.035 LSB (ss_cold) | 0.068 LSB | 0.218 LSB (ff_hot) | at most 0.5 LSB | schematic |
+| Q DAC INL | all 16 codes | 0.128 LSB (ff_cold) | 0.160 LSB | 0.336 LSB (ff_hot) | at most 0.5 LSB | schematic |
+| Model against transistors, BP peak | F = 0, 3, 9, 21, 42, 63 at Q code 7; Q codes 0, 15 at F = 9 | 0.43 % (tt) | 0.43 % | 0.76 % (ff_hot) | at most 5 % | model |
+| Model's 2 kHz code | F = 9, Q code 7 | | 2003.9 Hz | | 1800 to 2200 Hz at tt | model |
+| Input at 1 % THD | 2 kHz, F = 9, Q code 7 | 32.8 mVpp (ss_cold) | 37.2 mVpp | 46.3 mVpp (ss_hot) | | model |
+| Dynamic range | 1 % THD output over the output noise | 43.3 dB (ff_cold) | 44.1 dB | 44.5 dB (ss_hot) | at least 46 dB (stretch), missed | model and extracted |
+| Capacitor | one cint at 1 kHz | 18.013 pF (ff_cold) | 19.999 pF | 21.987 pF (ss_hot) | 18 to 22 pF; 19.58 to 20.38 pF at tt | extracted |
+| VDTA stage slope factor | gm at 15 nA against IB/(2 n UT) | 1.269 (ss_cold) | 1.276 | 1.286 (ff_hot) | 1.1 to 1.6 | extracted |
+| VDTA headroom and diode bias | smallest VDS - VDSsat and diode VGS, 1.5 and 110 nA (`signoff/vdta_bias.toml`) | 29.8 mV (ff_cold); 5.14 UT (ff_hot) | | | VDS - VDSsat at least 0 mV; diodes at least 5 UT | schematic |
+
+The dynamic range takes the model's 1 % THD point and the transistors' noise from `.noise` at the same corner. The model's 1 % point at tt, 37.17 mVpp, agrees with 37.20 mVpp from the transistors' distortion transients (`make dynamic-range`, outside CI).
+
+## Curves
+
+Each plot is drawn by `doc/plots.py` from bench outputs: the BP responses, the Q sweep and f0 against code from the same signoff run; the THD curve and the noise density from `signoff sim signoff/alpiq.toml model --corner tt` and `... noise --corner tt`, run after the model bench gained its grid of inputs and the noise bench its density file (same figures otherwise: 37.17 mVpp and 70.0 uVrms). `make plots` redraws all five from the last `make signoff`.
+
+![BP response at F = 0, 9 and 63](bp_response_tt.png)
+
+![Q sweep at the 2 kHz code](qsweep_tt.png)
+
+![f0 against code](f0_law.png)
+
+![THD against input amplitude, model](thd_model_tt.png)
+
+![Output noise density](noise_tt.png)
+
+## Layout
+
+The two VDTA stages and the capacitor are drawn by `layout/vdta.py` and `layout/cint.py` and are clean in the kit's KLayout DRC deck and in LVS (signoff's Magic and netgen, and the kit's KLayout LVS). The channel uses three copies of the stage (VDTA1, and VDTA2's two stages) and two of the capacitor.
+
+| Cell | Size | Area | Copies | Area in the channel |
+|---|---|---|---|---|
+| `vdta_first` | 71.6 x 70.28 um | 5032 um^2 | 3 | 15096 um^2 |
+| `cint` | 129.22 x 129.22 um | 16698 um^2 | 2 | 33396 um^2 |
+| Drawn core | | | | 48492 um^2 (0.048 mm^2) before placement |
+
+The f0 DAC, the Q DAC and the output buffer are not drawn yet; their figures come from the schematic with estimated wire loads.
+
+![VDTA stage](vdta_layout.png)
+
+![Capacitor](cint_layout.png)
+
+## Real-number model
+
+`model/alpiq_channel.sv` is a timed real-number SystemVerilog model of the channel for chip simulations. It integrates the two node equations of the biquad in fixed steps (parameter `STEP_NS`, in ns; 500 steps a period of f0 keep f0 within 0.2 %), with each stage's current IB tanh(v/(2 n UT)), clipped at the fold limit, less its output conductance, and VOUT from the buffer's measured gain and level. Its ports are the channel's: `VIN`, `VCM`, `IREF`, `VDD`, `VSS` and `VOUT` as `real`, `F[5:0]` and `Q[3:0]` as buses. Outside 1.08 to 1.32 V, or without IREF, it holds its nodes at VSS.
+
+The model includes `alpiq_parameters.svh`, which you make for a corner with
+
+    make model CORNER=tt
+
+and find in `build/signoff/alpiq/spec/model/tt/`. That folder is emptied first, so it also clears the last `make signoff`; a whole `make signoff` leaves the parameters of all five corners there. The bench takes the DAC currents at every f0 and Q code, each stage's large-signal curve at five bias currents, the output conductances, the node capacitances and the buffer's curve from block simulations of the same netlists at that corner, and then compares the model with the transistors. Compile with Icarus Verilog:
+
+    iverilog -g2012 -I RUN_FOLDER -o channel.vvp model/alpiq_channel.sv YOUR_BENCH.sv
+
+`model/alpiq_channel_tb.sv` is the bench that the sign-off uses.
+
+## Unmet and stretch rows
+
+| Row | Figure | Limit | What was done |
+|---|---|---|---|
+| buffer_headroom (the project's own) | 0.055 V at ff_hot | at least 0.1 V | three attempts on the level shifter and the input device (design notes); near the top of bp's swing at Q code 0 and ff_hot the buffer's input device runs near triode |
+| psrr (stretch) | 36.6 dB at ss_hot, 39.7 dB at ss_cold | at least 40 dB | the buffer's supply path dominates; one attempt, a longer PMOS stack, gave 32.2 dB |
+| dynamic_range (stretch) | 43.3 dB at ff_cold, 44.1 dB at tt | at least 46 dB | a 1:4 multi-tanh doublet gave 49.3 dB but 85 to 104 uVrms of noise against 80, so the single pairs stay |
+
+`signoff/pending` holds these rows and the layout checks that signoff cannot run as benches (the kit's KLayout LVS and the project's LU.b and wide-metal scripts), which `.ci/run` runs on both drawn cells instead.
