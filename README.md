@@ -55,7 +55,7 @@ The damping stage is sized for 1.5 to 110 nA. Codes with (F+1)(Q+1) below 8 or a
 
 ## Results
 
-The figures below come from `signoff run signoff/alpiq.toml` on the tree of this commit, with the VDTA stages and the capacitors simulated from their extracted layouts and the DACs and the buffer from the schematic with estimated wire loads; rows marked (model) come from the real-number model, whose figures at ff_hot come from `signoff sim ... model --corner ff_hot` after a fix to the bench's bias check. The datasheet (`doc/datasheet.md`) gives every corner.
+The figures below come from `.ci/run` on a clean clone of commit 3fe0a40, whose circuits and benches this commit keeps (`signoff run signoff/alpiq.toml`, 45 minutes for all of CI on 8 cores), with the VDTA stages and the capacitors simulated from their extracted layouts and the DACs and the buffer from the schematic with estimated wire loads; rows marked (model) come from the real-number model. The datasheet (`doc/datasheet.md`) gives every corner.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ The figures below come from `signoff run signoff/alpiq.toml` on the tree of this
 | vdta_headroom, vdta_diode_bias (`signoff/vdta_bias.toml`, schematic) | 0 mV, 5 UT | 29.8 mV, 5.14 UT | ff_cold, ff_hot | met at all five corners |
 | vdta_gm, cint (`signoff/vdta_first.toml`, `signoff/cint.toml`, extracted) | n 1.1 to 1.6; 18 to 22 pF | n 1.269 to 1.286; 18.013 to 21.987 pF, 19.999 pF at tt | | met at all five corners; DRC clean and LVS match |
 
-The rows from f0dac_linearity down are the project's own. Both drawn cells pass DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen; `.ci/run` also runs the kit's KLayout LVS and the project's LU.b and wide-metal scripts on both. The two planted circuit faults are caught (crossed f0 DAC bits by main_f0_typical, a divider of four stacks by model_f0_typical), and the capacitor with its plates exchanged by LVS. `signoff/pending` lists what is open: the buffer's headroom at ff_hot after three recorded attempts, the two stretch rows, and the layout checks that signoff cannot run, which `.ci/run` makes instead. The verdict of this run is SIGNOFF_VERDICT.
+The rows from f0dac_linearity down are the project's own. Both drawn cells pass DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen; `.ci/run` also runs the kit's KLayout LVS and the project's LU.b and wide-metal scripts on both. The two planted circuit faults are caught (crossed f0 DAC bits by main_f0_typical, a divider of four stacks by model_f0_typical), and the capacitor with its plates exchanged by LVS. `signoff/pending` lists what is open: the buffer's headroom at ff_hot after three recorded attempts, the two stretch rows, and the layout checks that signoff cannot run, which `.ci/run` makes instead. The verdicts of that run are SIGNOFF OPEN for `alpiq`, `cint` and `vdta_first`, each with only listed items open, and SIGNOFF PASS for `vdta_bias`.
 
 The band-pass response at all sixteen Q codes at tt keeps its peak at 2 kHz while the peak gain follows Q from -7 to +17 dB (drawn by `doc/plots.py` from the Q sweep of the same run):
 
@@ -106,7 +106,7 @@ On a fresh machine, these two commands do all the set-up and run the channel at 
 | `make model CORNER=tt` | The real-number model's bench at one corner: DAC sweep, block characterisation, the model in Icarus Verilog against the transistors' AC at eight codes, the model's 1 % THD point and the channel's noise | 8 to 12 minutes |
 | `make layout` | Draws the VDTA stage and the capacitor into `build/gds` | about 2 s |
 | `make generate` | Runs every netlist writer into `build/generated` | about 2 s |
-| `make signoff` | Every configuration in `signoff/`, every row at every corner, and the planted faults | about 55 minutes on 8 cores |
+| `make signoff` | Every configuration in `signoff/`, every row at every corner, and the planted faults | about 45 minutes on 8 cores |
 | `make crossings` | The shortest bench of each block at four crossing corners, outside CI (`doc/crossings.md`) | about 55 minutes on one core |
 | `make continuation-check` | bp and noise by a plain operating point and by continuation at tt and ff_cold, outside CI | about 3 minutes |
 | `make gate-leakage` | Gate leakage of a VDTA bias line at every corner, outside CI | about 1 minute |

@@ -49,7 +49,7 @@ The damping stage is sized for 1.5 to 110 nA. Codes with (F+1)(Q+1) below 8 or a
 
 ## Electrical characteristics
 
-Every figure comes from `signoff run signoff/alpiq.toml` (and, where named, `signoff/vdta_first.toml`, `signoff/cint.toml` and `signoff/vdta_bias.toml`) on the tree of the commit that holds this datasheet, except the model's figures at ff_hot: in that run the model bench stopped at ff_hot on its own check of a stage's bias pin, whose bound was too tight for 0.2 nA at ff_hot, and they come from `signoff sim signoff/alpiq.toml model --corner ff_hot` after the bound was corrected. "Extracted" means the VDTA stages and the capacitors from their extracted layouts, with the DACs and the buffer from the schematic and estimated wire loads; "model" means the real-number model. Typical is tt (1.2 V, 27 C); minimum and maximum are over the five corners tt, ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner that gives each.
+Every figure comes from `.ci/run` on a clean clone of commit 3fe0a40 (45 minutes on 8 cores), which runs `signoff run` on `signoff/alpiq.toml` and, where named, on `signoff/vdta_first.toml`, `signoff/cint.toml` and `signoff/vdta_bias.toml`; the circuits and benches of that commit are those of this datasheet. "Extracted" means the VDTA stages and the capacitors from their extracted layouts, with the DACs and the buffer from the schematic and estimated wire loads; "model" means the real-number model. Typical is tt (1.2 V, 27 C); minimum and maximum are over the five corners tt, ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner that gives each.
 
 | Parameter | Condition | Min | Typ | Max | Limit | View |
 |---|---|---|---|---|---|---|
@@ -79,11 +79,11 @@ Every figure comes from `signoff run signoff/alpiq.toml` (and, where named, `sig
 | VDTA stage slope factor | gm at 15 nA against IB/(2 n UT) | 1.269 (ss_cold) | 1.276 | 1.286 (ff_hot) | 1.1 to 1.6 | extracted |
 | VDTA headroom and diode bias | smallest VDS - VDSsat and diode VGS, 1.5 and 110 nA (`signoff/vdta_bias.toml`) | 29.8 mV (ff_cold); 5.14 UT (ff_hot) | | | VDS - VDSsat at least 0 mV; diodes at least 5 UT | schematic |
 
-The dynamic range takes the model's 1 % THD point and the transistors' noise from `.noise` at the same corner. The model's 1 % point at tt, 37.17 mVpp, agrees with 37.20 mVpp from the transistors' distortion transients (`make dynamic-range`, outside CI).
+f0 at the 2 kHz code is the bp bench's at tt and, at the other corners, the transistor side of the model bench (the same channel's AC at F = 9 and Q code 7). The dynamic range takes the model's 1 % THD point and the transistors' noise from `.noise` at the same corner. The model's 1 % point at tt, 37.17 mVpp, agrees with 37.20 mVpp from the transistors' distortion transients (`make dynamic-range`, outside CI).
 
 ## Curves
 
-Each plot is drawn by `doc/plots.py` from bench outputs: the BP responses, the Q sweep and f0 against code from the same signoff run; the THD curve and the noise density from `signoff sim signoff/alpiq.toml model --corner tt` and `... noise --corner tt`, run after the model bench gained its grid of inputs and the noise bench its density file (same figures otherwise: 37.17 mVpp and 70.0 uVrms). `make plots` redraws all five from the last `make signoff`.
+Each plot is drawn by `doc/plots.py` from the bench outputs of the same CI run. `make plots` redraws all five from the last `make signoff`.
 
 ![BP response at F = 0, 9 and 63](bp_response_tt.png)
 
