@@ -28,7 +28,6 @@ import thd  # noqa: E402
 from model import BenchError, noise_uvrms  # noqa: E402
 
 THD_DECK = BENCHES / "thd.sp"
-NOISE_DECK = BENCHES / "noise.sp"
 NOMINAL_MVPP = 30.0
 LIMIT_PCT = 1.0
 
@@ -38,7 +37,6 @@ WAVE = re.compile(r"^(\s*wrdata\s+)thd_wave\.txt(\s+.*)$", re.IGNORECASE)
 
 # Live channel: VOUT sits 0.05 to 0.4 V below VCM, as in the continuation's check
 VOUT_BELOW_VCM = (0.05, 0.4)
-
 
 
 def label_of(mvpp):
