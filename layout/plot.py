@@ -1,16 +1,20 @@
 # Layout picture
 
-"""Draw the main layers of a cell as a PNG.
+"""Draw the main layers of a cell as a PNG, with a scale bar and a caption.
 
-Usage: plot.py GDS CELL PNG [WIDTH]
+Usage: plot.py GDS CELL SCRIPT PNG [WIDTH]
 
-WIDTH is in pixels (default 800).
+SCRIPT is the script that drew the GDS, named in the caption. WIDTH is in pixels (default 800).
 """
 
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
+
+# This script, as the caption names it
+PLOTTER = Path(__file__).resolve().relative_to(Path(__file__).resolve().parent.parent)
 
 # Layers drawn, from the bottom up: (layer, datatype), name, colour, stipple
 # Stipples are KLayout's standard ones: 0 solid, 1 hollow, 4 and 8 hatched.
@@ -33,6 +37,46 @@ MAIN_LAYERS = [
 # Port labels, in black
 LABEL_LAYERS = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25)]
 
+# Footer under the cell, in pixels down from its edge: the scale bar and the caption's foot
+FOOTER = 82
+SCALE_LINE = 38
+CAPTION_LINE = 72
+# KLayout's font size for every text: port labels, the scale bar's length and the caption
+FONT_SIZE = "2"
+
+
+def scale_length(width):
+    """The longest of 1, 2 and 5 times a power of ten, in um, within a fifth of the width,
+    and at least 1 um."""
+    length = 1.0
+    while length * 10 <= width / 5:
+        length *= 10
+    for factor in (5, 2):
+        if length * factor <= width / 5:
+            return length * factor
+    return length
+
+
+def scale_bar(view, x, y, length):
+    """A ruler of the given length in um from (x, y), its length written above it."""
+    ruler = lay.Annotation()
+    ruler.p1, ruler.p2 = db.DPoint(x, y), db.DPoint(x + length, y)
+    ruler.style = lay.Annotation.StyleRuler
+    ruler.fmt = f"{length:g} um"
+    view.insert_annotation(ruler)
+
+
+def caption(view, cell, x, y, text):
+    """A line of text from (x, y) rightward, on a layer of its own in the loaded layout only."""
+    layout = cell.layout()
+    layer = layout.layer(db.LayerInfo("caption"))
+    cell.shapes(layer).insert(db.DText(text, x, y))
+    # The view draws every text black; the layer's own colour, white, hides the mark at the origin.
+    node = lay.LayerPropertiesNode()
+    node.source = "caption@1"
+    node.fill_color = node.frame_color = 0xffffff
+    view.insert_layer(view.end_layers(), node)
+
 
 def fail(message):
     print(f"plot: error: {message}", file=sys.stderr)
@@ -40,12 +84,13 @@ def fail(message):
 
 
 def main(arguments):
-    if len(arguments) not in (3, 4):
-        fail("usage: plot.py GDS CELL PNG [WIDTH]")
-    gds, name, png = Path(arguments[0]), arguments[1], Path(arguments[2])
-    width = int(arguments[3]) if len(arguments) == 4 else 800
-    if not gds.is_file():
-        fail(f"{gds} does not exist")
+    if len(arguments) not in (4, 5):
+        fail("usage: plot.py GDS CELL SCRIPT PNG [WIDTH]")
+    gds, name, script, png = Path(arguments[0]), arguments[1], arguments[2], Path(arguments[3])
+    width = int(arguments[4]) if len(arguments) == 5 else 800
+    for path in (gds, Path(script)):
+        if not path.is_file():
+            fail(f"{path} does not exist")
 
     # Load the cell
     view = lay.LayoutView()
@@ -75,15 +120,29 @@ def main(arguments):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
+    view.set_config("ruler-color", "#000000")
+    view.set_config("text-color", "#000000")
+    view.set_config("default-font-size", FONT_SIZE)
     view.max_hier()
-    view.zoom_fit()
+
+    # Frame the cell with a footer below it
+    box = cell.dbbox()
+    frame = box.enlarged(box.width() * 0.02)
+    pixel = frame.width() / width
+    frame = db.DBox(frame.left, frame.bottom - FOOTER * pixel, frame.right, frame.top)
+    height = max(1, round(frame.height() / pixel))
+
+    # Draw the scale bar and the caption
+    length = scale_length(box.width())
+    scale_bar(view, box.left, box.bottom - SCALE_LINE * pixel, length)
+    caption(view, cell, box.left, box.bottom - CAPTION_LINE * pixel,
+            f"{name}, drawn by {script}, plotted by {PLOTTER}")
 
     # Write the picture
-    box = cell.dbbox()
-    height = max(1, round(width * box.height() / box.width()))
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(png), width, height, 1, 1, 0, box.enlarged(box.width() * 0.02), False)
-    print(f"plot: wrote {png} ({width} x {height} px, {png.stat().st_size // 1024} kB)")
+    view.save_image_with_options(str(png), width, height, 1, 1, 0, frame, False)
+    print(f"plot: wrote {png} ({width} x {height} px, {png.stat().st_size // 1024} kB, "
+          f"scale bar {length:g} um)")
     return 0
 
 
