@@ -21,11 +21,19 @@ Xc2    bp VSS cint
 Xbuffer bp VOUT ibuf xd xd VDD VSS fvf_buffer
 
 * Estimate the wire loads
-* The extracted VDTA and capacitor hold the wiring of lp, bp and the VDTA bias lines.
-XWifq  ifq  VSS cparasitic c=20f
-XWibuf ibuf VSS cparasitic c=40f
+* Each route between cells has its length in the ALPIQ floor plan at 0.1 fF/um. The extracted
+* VDTA stages and capacitors hold only the wiring inside each cell.
+XWibf1 ibf1 VSS cparasitic c=6f
+XWibf2 ibf2 VSS cparasitic c=15f
+XWifq  ifq  VSS cparasitic c=5f
+XWibs2 ibs2 VSS cparasitic c=34f
+XWibuf ibuf VSS cparasitic c=32f
+XWlp   lp   VSS cparasitic c=11f
+XWbp   bp   VSS cparasitic c=30f
+XWvcm  VCM  VSS cparasitic c=40f
+XWvin  VIN  VSS cparasitic c=15f
+XWiref IREF VSS cparasitic c=5f
 XWxd   xd   VSS cparasitic c=10f
-XWout  VOUT VSS cparasitic c=30f
-XWvcm  VCM  VSS cparasitic c=100f
+XWout  VOUT VSS cparasitic c=3f
 
 .ends alpiq_channel

@@ -212,4 +212,10 @@ XIFQ_TEE32_A ifq_tee32 select5_n ifq_drain32 VDD sg13_lv_pmos w=0.3u l=0.13u as=
 XIFQ_TEE32_B IFQ select5_n ifq_tee32 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIFQ_CLAMP32 VSS select5 ifq_tee32 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* Estimate the wire loads
+* Routes inside the block at 0.1 fF/um from the ALPIQ floor plan, until the DAC is drawn.
+XWpbias pbias VSS cparasitic c=25f
+XWiref IREF VSS cparasitic c=10f
+XWbuf_bias buf_bias VSS cparasitic c=5f
+
 .ends f0dac

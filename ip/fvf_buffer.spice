@@ -65,4 +65,9 @@ XSHIFT VDD XG shunt_gate VSS sg13_lv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u 
 * Compensation
 XCOMP XD VSS cap_cmim w=25u l=25u ; about 0.94 pF for 60 degrees or more at every corner
 
+* Estimate the wire loads
+* Routes inside the block at 0.1 fF/um from the ALPIQ floor plan, until the buffer is drawn.
+XWshunt_gate shunt_gate VSS cparasitic c=6f
+XWbias_p bias_p VSS cparasitic c=4f
+
 .ends fvf_buffer

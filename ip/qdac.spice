@@ -113,4 +113,8 @@ XTEE8_A tee8 select3_n drain8 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102
 XTEE8_B IOUT select3_n tee8 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCLAMP8 VSS select3 tee8 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* Estimate the wire loads
+* The unit gate line at 0.1 fF/um from the ALPIQ floor plan, until the DAC is drawn.
+XWqbias qbias VSS cparasitic c=8f
+
 .ends qdac

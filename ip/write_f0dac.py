@@ -60,6 +60,12 @@ for out in ["IBF1", "IBF2", "IFQ"]:
         L.append(mos(f"{o.upper()}_TEE{n}_B", out, f"select{k}_n", f"{o}_tee{n}", "VDD", "pmos", 0.3, 0.13))
         L.append(mos(f"{o.upper()}_CLAMP{n}", "VSS", f"select{k}", f"{o}_tee{n}", "VDD", "pmos", 0.15, 0.13))
 L.append("")
+L.append("* Estimate the wire loads")
+L.append("* Routes inside the block at 0.1 fF/um from the ALPIQ floor plan, until the DAC is drawn.")
+L.append("XWpbias pbias VSS cparasitic c=25f")
+L.append("XWiref IREF VSS cparasitic c=10f")
+L.append("XWbuf_bias buf_bias VSS cparasitic c=5f")
+L.append("")
 L.append(".ends f0dac")
 # Write beside this script, or into the folder given
 folder = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).parent

@@ -61,6 +61,10 @@ for k in range(4):
     L.append(mos(f"TEE{n}_B", "IOUT", f"select{k}_n", f"tee{n}", "VDD", "pmos", 0.3, 0.13))
     L.append(mos(f"CLAMP{n}", "VSS", f"select{k}", f"tee{n}", "VDD", "pmos", 0.15, 0.13))
 L.append("")
+L.append("* Estimate the wire loads")
+L.append("* The unit gate line at 0.1 fF/um from the ALPIQ floor plan, until the DAC is drawn.")
+L.append("XWqbias qbias VSS cparasitic c=8f")
+L.append("")
 L.append(".ends qdac")
 # Write beside this script, or into the folder given
 folder = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).parent
