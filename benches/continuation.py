@@ -7,16 +7,18 @@ usage: continuation.py DECK [--alive EXPRESSION:LOW:HIGH]... [--case LABEL:NAME=
 Solves DECK's circuit with the typical models at 27 C, then with the MOS models
 halfway to the corner's, then with the corner's models at 27 C, each step from
 every node voltage of the last as .nodeset lines, and then runs DECK itself at
-the corner from the last solution.
-Each --case runs both steps again with the deck's .param values replaced, and
+the corner from the last solution. A step whose header equals the corner's is
+left out, so at the typical corner at 27 C DECK runs at once.
+Each --case runs the steps again with the deck's .param values replaced, and
 sets the control variable "case" to LABEL, for the deck's file names.
 Each --sweep adds one case for every whole value of NAME from FIRST to LAST,
 labelled NAME and the value. With --chain, each case after the first starts at
-the corner from the last case's solution, and takes the steps only if that fails.
-Each --alive bounds an expression of node voltages in both solutions, so that
+the corner from the last case's solution, without the transient start, and
+takes the steps only if that fails.
+Each --alive bounds an expression of node voltages in every solution, so that
 a dead state fails; without one, the channel's VOUT and bp levels are checked.
 POST, if given, runs last in the same folder, as a bench's post script.
-Both simulations use $SIGNOFF_HEADER and $SIGNOFF_NETLIST and work in
+Every simulation uses $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR. Figures are printed as "name = number"; any failure exits 1.
 """
 
@@ -31,10 +33,22 @@ from pathlib import Path
 CHANNEL_ALIVE = [("v(vcm)-v(vout)", 0.05, 0.4), ("abs(v(xdut.bp)-v(vcm))", 0.0, 0.05)]
 
 MARK = "continuation_solution"
+
+# A start from a neighbour's solution takes Newton, then source stepping, and never the
+# transient start of [spice] init, which runs 20 ms of the channel and may end dead.
+# ngspice gives up on a Newton solve after no fewer than 100 iterations, whatever itl1 and
+# itl2 say, so these are the fewest that can be set. In optran, the first field keeps Newton,
+# the third source stepping, and the step of 0 drops the transient.
+CHAIN_ITERATIONS = 100
+CHAIN_OPTIONS = f".options itl1={CHAIN_ITERATIONS} itl2={CHAIN_ITERATIONS}"
+CHAIN_SEARCH = "optran 1 0 1 0 1m 0"
+
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 PARAMETER = re.compile(r"^\s*\.param\s", re.IGNORECASE)
+ANALYSIS = re.compile(r"^\s*(op|ac|dc|tran|noise|pz|disto|sens|tf)\b", re.IGNORECASE)
+SAVE = re.compile(r"^\s*save\b", re.IGNORECASE)
 
 # Corner sections of the kit's model libraries and their typical ones
 TYPICAL_SECTION = re.compile(r"(?<=\s)(mos|res|cap|hbt|dio)_(?:ss|ff|sf|fs|wcs|bcs)\b", re.IGNORECASE)
@@ -182,12 +196,17 @@ def parse_alive(text):
         raise ContinuationError(f"alive {text!r}: write EXPRESSION:LOW:HIGH") from None
 
 
-def alive_lines(checks, stage, keep=False):
+def alive_lines(checks, stage, keep=False, analysis="op"):
     """Control lines that quit when the operating point lies outside the bounds.
 
-    With keep, the solution is printed between two markers, for the next case.
+    The analysis runs first and must succeed; without one, the current plot must hold the
+    operating point. With keep, the solution is printed between two markers, for the next case.
     """
-    lines = ["op"]
+    lines = [analysis] if analysis else []
+    lines += ["if $sim_status ne 0",
+             f'  echo "error: no operating point {stage}"',
+             "  quit 1",
+             "end"]
     for number, (expression, low, high) in enumerate(checks):
         lines += [
             f"let continuation_{number} = {expression}",
@@ -269,6 +288,13 @@ def voltages_of(output, stage):
     return voltages
 
 
+def same_header(first, second):
+    """Whether two headers hold the same lines."""
+    def lines(header):
+        return [line.strip() for line in header.splitlines() if line.strip()]
+    return lines(first) == lines(second)
+
+
 def solve(title, header, netlist, circuit, control, folder, case, checks, start=None):
     """One case: solve at 27 C, then run the deck at the corner from that solution.
 
@@ -284,12 +310,9 @@ def solve(title, header, netlist, circuit, control, folder, case, checks, start=
     # Start from a solved neighbour
     if start:
         try:
-            return corner_run(title, header, netlist, kept, control, folder, label, checks, start)
+            return corner_run(title, header, netlist, kept, control, folder, label, checks, start, chained=True)
         except ContinuationError:
-            # Keep the failed run's log, and keep ngspice's error lines out of the bench's output
-            failed = folder / f"{prefix}corner.log"
-            if failed.exists():
-                failed.rename(folder / f"{prefix}chained.log")
+            # Keep ngspice's error lines out of the bench's output
             print(f"note: case {label} did not converge from the last case's solution, so it takes the steps;"
                   f" see {prefix}chained.log", file=sys.stderr)
 
@@ -301,31 +324,61 @@ def solve(title, header, netlist, circuit, control, folder, case, checks, start=
     if half:
         steps.insert(0, ("half", "with the MOS models halfway at 27 C", half))
     typical = header_at(typical_of(header), 27)
-    if typical != steps[-1][2]:
+    if not same_header(typical, steps[-1][2]):
         steps.insert(0, ("typical", "with typical models at 27 C", typical))
 
+    # A step equal to the corner solves nothing that the corner's run does not
+    steps = [step for step in steps if not same_header(step[2], header)]
+
     # Solve each step from the last
-    nodesets = []
+    voltages = None
     for name, stage, step_header in steps:
+        nodesets = nodeset_lines(voltages)
         deck = "\n".join([
             title, step_header, netlist, "\n".join(kept if nodesets else circuit), "\n".join(nodesets),
             ".control", "set num_threads=1", *alive_lines(checks, stage), "print all", ".endc", ".end", ""])
         voltages = voltages_of(simulate(f"{prefix}{name}", deck, folder), stage)
-        nodesets = [f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items())]
-    return corner_run(title, header, netlist, kept, control, folder, label, checks, voltages)
+    return corner_run(title, header, netlist, kept if voltages else circuit, control, folder, label, checks,
+                      voltages)
 
 
-def corner_run(title, header, netlist, kept, control, folder, label, checks, voltages):
-    """Run the deck at the corner from the given node voltages; returns the corner's solution."""
+def nodeset_lines(voltages):
+    """.nodeset lines of a solution, or none without one."""
+    return [f".nodeset v({node})={value:.9g}" for node, value in sorted((voltages or {}).items())]
+
+
+def checked_body(body, checks):
+    """The deck's control lines with the operating point checked and printed for the next case.
+
+    Where the deck's first analysis is an AC analysis, its own operating point is checked, kept
+    by keepopinfo, so that the corner's run solves the circuit once; the deck's save lines go,
+    because they would keep only their vectors of that operating point. Otherwise an op comes first.
+    """
+    first = next((index for index, line in enumerate(body) if ANALYSIS.match(line)), None)
+    if first is None or ANALYSIS.match(body[first]).group(1).lower() != "ac":
+        return [*alive_lines(checks, "at the corner", keep=True), *body]
+    kept = [line for line in body if not SAVE.match(line)]
+    first = next(index for index, line in enumerate(kept) if ANALYSIS.match(line))
+    return ["set keepopinfo", *kept[:first + 1],
+            "set continuation_plot = $curplot", "setplot previous",
+            *alive_lines(checks, "at the corner", keep=True, analysis=None),
+            "setplot $continuation_plot", *kept[first + 1:]]
+
+
+def corner_run(title, header, netlist, lines, control, folder, label, checks, voltages, chained=False):
+    """Run the deck at the corner from the given node voltages; returns the corner's solution.
+
+    Without voltages, the search starts from the circuit lines as given, with their own .nodeset lines.
+    Chained, the run takes no transient start, and its deck and log are named "chained".
+    """
     prefix = f"{label}_" if label else ""
-    nodesets = [f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items())]
     body = [line for line in control if line.strip().lower() != "set num_threads=1"]
     preset = [f"set case = {label}"] if label else []
+    options, search = ([CHAIN_OPTIONS], [CHAIN_SEARCH]) if chained else ([], [])
     corner = "\n".join([
-        title, header_at(header, None), netlist, "\n".join(kept), "\n".join(nodesets),
-        ".control", "set num_threads=1", *preset, *alive_lines(checks, "at the corner", keep=True),
-        "\n".join(body), ".endc", ".end", ""])
-    output = simulate(f"{prefix}corner", corner, folder)
+        title, header_at(header, None), netlist, "\n".join(lines), "\n".join(nodeset_lines(voltages)), *options,
+        ".control", "set num_threads=1", *search, *preset, *checked_body(body, checks), ".endc", ".end", ""])
+    output = simulate(f"{prefix}{'chained' if chained else 'corner'}", corner, folder)
     solution, rest = marked(output)
     figures = []
     for line in rest:
