@@ -14,15 +14,18 @@ set wr_singlescale
 set wr_vecnames
 save vout vcm xdut.bp
 
-* Measure the band-pass offset
-op
-let bp_offset_mv = (v(xdut.bp) - v(vcm))*1000
-print bp_offset_mv
-
 * Write the response for the post script
 * A failed analysis leaves the earlier plot current, so every plot goes first.
+* The -3 dB points lie between 0.6 and 1.7 times f0, and f0 between 1.6 and 2.5 kHz.
+set keepopinfo
 destroy all
-ac dec 500 200 20k
+ac dec 200 300 15k
 wrdata bp_response.txt vdb(vout)
+
+* Measure the band-pass offset
+* keepopinfo leaves the AC analysis's operating point as the plot before it.
+setplot previous
+let bp_offset_mv = (v(xdut.bp) - v(vcm))*1000
+print bp_offset_mv
 .endc
 .end

@@ -17,7 +17,7 @@ save i(vdd)
 tran 5u 2m 0 5u
 let idd_avg = 0
 meas tran idd_avg avg i(vdd) from=1m to=2m
-if idd_avg >= 0
+if idd_avg ge 0
   echo "error: no supply current from 1 to 2 ms"
   quit 1
 end

@@ -18,7 +18,7 @@ let vn_uvrms = 0
 noise v(vout) Vin dec 50 100 20k 100000
 setplot noise2
 let vn_uvrms = onoise_total*1e6
-if vn_uvrms <= 0
+if vn_uvrms le 0
   echo "error: no integrated noise"
   quit 1
 end

@@ -7,32 +7,41 @@ import sys
 import numpy
 
 FUNDAMENTAL_HZ = 2000.0
-PERIODS = 10
+PERIODS = 5
 HARMONICS = range(2, 10)
 POINTS_PER_PERIOD = 256
-END_S = 9e-3
+END_S = 4e-3
+
+# Live channel: 30 mVpp in gives 10 to 60 mVpp at VOUT, which sits 0.05 to 0.4 V below VCM
+FUNDAMENTAL_BOUNDS_V = (5e-3, 30e-3)
+LEVEL_BOUNDS_V = (-0.4, -0.05)
 
 
-def read_waveform(path):
-    """Time and value columns as written by ngspice's wrdata."""
+def read_columns(path, count):
+    """Time and count - 1 value columns, as written by ngspice's wrdata with wr_singlescale."""
     rows = []
     with open(path) as file:
         for number, line in enumerate(file, 1):
             words = line.split()
             if not words:
                 continue
+            if len(words) < count:
+                raise ValueError(f"{path}:{number}: needs {count} columns, has {len(words)}")
             try:
-                rows.append([float(word) for word in words[:2]])
+                rows.append([float(word) for word in words[:count]])
             except ValueError:
-                raise ValueError(f"{path}:{number}: not a number pair: {line.strip()!r}") from None
-            if len(words) < 2:
-                raise ValueError(f"{path}:{number}: needs a time and a value")
-    data = numpy.array(rows, dtype=float).reshape(-1, 2)
+                raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    data = numpy.array(rows, dtype=float).reshape(-1, count)
     if len(data) < 2 or not numpy.all(numpy.isfinite(data)):
         raise ValueError(f"{path}: no usable waveform")
     if numpy.any(numpy.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: time does not rise")
-    return data[:, 0], data[:, 1]
+    return [data[:, k] for k in range(count)]
+
+
+def read_waveform(path):
+    """Time and value columns as written by ngspice's wrdata."""
+    return read_columns(path, 2)
 
 
 def harmonic_amplitudes(time, value, fundamental_hz, periods):
@@ -60,13 +69,34 @@ def thd_percent(time, value, fundamental_hz=FUNDAMENTAL_HZ, periods=PERIODS):
     return 100 * numpy.sqrt(sum(amplitudes[k] ** 2 for k in HARMONICS)) / amplitudes[1]
 
 
+def check_alive(time, value, reference, fundamental_hz=FUNDAMENTAL_HZ, periods=PERIODS):
+    """Fail on a dead channel: a fundamental or a DC level of VOUT against VCM out of bounds."""
+    fundamental = harmonic_amplitudes(time, value, fundamental_hz, periods)[1]
+    low, high = FUNDAMENTAL_BOUNDS_V
+    if not low <= fundamental <= high:
+        raise ValueError(f"the fundamental at VOUT is {fundamental * 1e3:.4g} mV, outside {low * 1e3:g} to {high * 1e3:g} mV")
+    window = time >= time[-1] - periods / fundamental_hz
+    level = float(numpy.mean(value[window] - reference[window]))
+    low, high = LEVEL_BOUNDS_V
+    if not low <= level <= high:
+        raise ValueError(f"VOUT sits {level:.4g} V from VCM, outside {low:g} to {high:g} V")
+    return fundamental, level
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    time, value = read_waveform(os.path.join(folder, "thd_wave.txt"))
+    time, value, reference = read_columns(os.path.join(folder, "thd_wave.txt"), 3)
     print(f"Read {len(time)} points over {time[-1] - time[0]:.4g} s", file=sys.stderr)
     check_complete(time)
+    fundamental, level = check_alive(time, value, reference)
+    print(f"fundamental_mv = {fundamental * 1e3:.5g}")
+    print(f"vout_level_v = {level:.5g}")
     print(f"thd_pct = {thd_percent(time, value):.5g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -3,7 +3,8 @@
 
 usage: thd_amplitude.py [--low MVPP] [--high MVPP] [--steps N]
 
-Runs the distortion transient of benches/thd.sp at 30 mVpp and at input
+Runs the distortion transient of benches/thd.sp, from an operating point found by
+benches/continuation.py, at 30 mVpp and at input
 amplitudes between LOW and HIGH (default 20 to 80 mVpp): first one end of the
 bracket around 1 % THD, then N steps (default 2) of interpolation in log THD
 against log amplitude, always keeping a bracket. The crossing is interpolated
@@ -53,25 +54,29 @@ def replaced_once(lines, pattern, replacement, what):
     return lines
 
 
-def distortion_deck(title, header, netlist, circuit, control, mvpp, wave):
-    """The distortion deck at one input amplitude, writing its own waveform file."""
+def distortion_parts(circuit, control, mvpp, wave):
+    """Circuit and control lines of the distortion deck at one input amplitude, writing its own waveform file."""
     lines = replaced_once(circuit, SOURCE, lambda match: f"{match.group(1)}{mvpp / 2:.6g}m{match.group(3)}",
                           "sine input source")
     body = replaced_once(control, WAVE, lambda match: f"{match.group(1)}{wave}{match.group(2)}",
                          "wrdata of thd_wave.txt")
-    return "\n".join([
-        f"{title} at {mvpp:.4g} mVpp", header, netlist, "\n".join(lines),
-        ".control", "\n".join(body), ".endc", ".end", ""])
+    return lines, body
 
 
-def measure(mvpp, parts, folder, vdd):
-    """THD in percent and output fundamental in mVrms at one input amplitude."""
+def measure(mvpp, parts, folder, vdd, solutions):
+    """THD in percent and output fundamental in mVrms at one input amplitude.
+
+    The operating point comes by continuation, each amplitude from the last one's solution.
+    """
+    title, header, netlist, circuit, control = parts
     label = label_of(mvpp)
     wave = f"thd_wave_{label}.txt"
     path = folder / wave
     if path.exists():
         path.unlink()
-    continuation.simulate(f"thd_{label}", distortion_deck(*parts, mvpp, wave), folder)
+    lines, body = distortion_parts(circuit, control, mvpp, wave)
+    solutions.append(continuation.solve(title, header, netlist, lines, body, folder, (f"thd_{label}", {}),
+                                        continuation.CHANNEL_ALIVE, solutions[-1] if solutions else None))
 
     # Measure the steady state
     try:
@@ -120,11 +125,12 @@ def main(arguments):
         vdd = float(continuation.environment("SIGNOFF_VDD"))
         title, circuit, control = continuation.split_deck(THD_DECK)
         parts = (title, header, netlist, circuit, control)
+        solutions = []
 
         # Measure the nominal input
         points = {}
         for mvpp in [NOMINAL_MVPP]:
-            points[mvpp] = (mvpp, *measure(mvpp, parts, folder, vdd))
+            points[mvpp] = (mvpp, *measure(mvpp, parts, folder, vdd, solutions))
         nominal_pct = points[NOMINAL_MVPP][1]
 
         # Bracket the limit
@@ -132,7 +138,7 @@ def main(arguments):
         if options.low < NOMINAL_MVPP < options.high:
             ends = [options.high] if nominal_pct < LIMIT_PCT else [options.low]
         for mvpp in [end for end in ends if end not in points]:
-            points[mvpp] = (mvpp, *measure(mvpp, parts, folder, vdd))
+            points[mvpp] = (mvpp, *measure(mvpp, parts, folder, vdd, solutions))
         inside = [point for point in points.values() if options.low <= point[0] <= options.high]
         below = max((point for point in inside if point[1] < LIMIT_PCT), default=None)
         above = min((point for point in inside if point[1] >= LIMIT_PCT), default=None)
@@ -143,7 +149,7 @@ def main(arguments):
         # Narrow the bracket
         for _ in range(options.steps):
             mvpp = crossing(below, above)
-            point = (mvpp, *measure(mvpp, parts, folder, vdd))
+            point = (mvpp, *measure(mvpp, parts, folder, vdd, solutions))
             if point[1] < LIMIT_PCT:
                 below = max(below, point)
             else:

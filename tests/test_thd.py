@@ -13,7 +13,7 @@ import thd  # noqa: E402
 SCRIPT = pathlib.Path(__file__).parents[1] / "benches" / "thd.py"
 
 
-def waveform(harmonics, duration=9e-3, step=1e-6, offset=0.35):
+def waveform(harmonics, duration=4e-3, step=1e-6, offset=0.35):
     time = numpy.arange(0, duration, step)
     value = offset + sum(amplitude * numpy.sin(2 * numpy.pi * 2000 * k * time + 0.3 * k)
                          for k, amplitude in harmonics.items())
@@ -49,12 +49,12 @@ def test_uneven_time_steps():
 
 def test_only_last_periods_count():
     time, value = waveform({1: 15e-3})
-    value = value + numpy.where(time < 3e-3, 0.01 * numpy.sin(2 * numpy.pi * 6000 * time), 0)
+    value = value + numpy.where(time < 1e-3, 0.01 * numpy.sin(2 * numpy.pi * 6000 * time), 0)
     assert thd.thd_percent(time, value) < 1e-3
 
 
 def test_too_short_fails():
-    time, value = waveform({1: 15e-3}, duration=3e-3)
+    time, value = waveform({1: 15e-3}, duration=2e-3)
     with pytest.raises(ValueError):
         thd.thd_percent(time, value)
 
@@ -65,6 +65,10 @@ def test_missing_fundamental_fails():
         thd.thd_percent(time, value)
 
 
+def write_wave(folder, time, value, reference=0.55):
+    numpy.savetxt(folder / "thd_wave.txt", numpy.column_stack([time, value, numpy.full_like(time, reference)]))
+
+
 def run_script(folder):
     return subprocess.run([sys.executable, str(SCRIPT)], env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
                           capture_output=True, text=True)
@@ -72,10 +76,13 @@ def run_script(folder):
 
 def test_script_prints_figure(tmp_path):
     time, value = waveform({1: 15e-3, 3: 0.15e-3})
-    numpy.savetxt(tmp_path / "thd_wave.txt", numpy.column_stack([time, value]))
+    write_wave(tmp_path, time, value)
     result = run_script(tmp_path)
     assert result.returncode == 0
-    assert float(result.stdout.split("=")[1]) == pytest.approx(1.0, rel=1e-3)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["thd_pct"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(figures["fundamental_mv"]) == pytest.approx(15.0, rel=1e-3)
+    assert float(figures["vout_level_v"]) == pytest.approx(-0.2, abs=1e-6)
 
 
 def test_script_fails_on_missing_file(tmp_path):
@@ -92,13 +99,33 @@ def test_script_fails_on_garbled_file(tmp_path):
 def test_script_fails_on_time_that_runs_back(tmp_path):
     time, value = waveform({1: 15e-3})
     time[100], time[101] = time[101], time[100]
-    numpy.savetxt(tmp_path / "thd_wave.txt", numpy.column_stack([time, value]))
+    write_wave(tmp_path, time, value)
     result = run_script(tmp_path)
     assert result.returncode != 0
 
 
 def test_script_fails_on_transient_cut_short(tmp_path):
-    time, value = waveform({1: 15e-3}, duration=8.5e-3)
+    time, value = waveform({1: 15e-3}, duration=3.5e-3)
+    write_wave(tmp_path, time, value)
+    result = run_script(tmp_path)
+    assert result.returncode != 0 and "thd_pct" not in result.stdout
+
+
+@pytest.mark.parametrize("harmonics, offset, reference", [
+    ({1: 0.1e-3, 3: 1e-6}, 0.35, 0.55),
+    ({1: 60e-3, 3: 0.6e-3}, 0.35, 0.55),
+    ({1: 15e-3, 3: 0.15e-3}, 1.2, 0.6),
+    ({1: 15e-3, 3: 0.15e-3}, 0.6, 0.6),
+])
+def test_script_fails_on_a_dead_channel(tmp_path, harmonics, offset, reference):
+    time, value = waveform(harmonics, offset=offset)
+    write_wave(tmp_path, time, value, reference)
+    result = run_script(tmp_path)
+    assert result.returncode != 0 and "thd_pct" not in result.stdout
+
+
+def test_script_fails_without_the_common_mode_column(tmp_path):
+    time, value = waveform({1: 15e-3, 3: 0.15e-3})
     numpy.savetxt(tmp_path / "thd_wave.txt", numpy.column_stack([time, value]))
     result = run_script(tmp_path)
     assert result.returncode != 0 and "thd_pct" not in result.stdout
