@@ -7,18 +7,21 @@ JOBS ?= 1
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 PIP = python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore --no-cache-dir
 
-BENCHES = bp channel tune qsweep qsweep_mismatch thd noise idd buffer_loop psrr dac_codes buffer_dc model
+BENCHES = bp channel tune qsweep qsweep_mismatch thd noise idd buffer_loop psrr buffer_dc model model_typical
 CROSSING_BENCHES = bp tune dac_codes buffer_dc buffer_loop
 CROSSING_CORNERS = ff_hot_low_supply ss_cold_high_supply ss_cold_fast_passives ff_hot_slow_passives
 WRITERS = ip/write_f0dac.py ip/write_qdac.py ip/write_vdta.py benches/write_dac_codes.py
 
-.PHONY: all test generate layout signoff plots crossings continuation-check gate-leakage dynamic-range \
+.PHONY: all test generate layout layout-plots signoff plots crossings continuation-check gate-leakage dynamic-range settling results \
 	$(BENCHES) vdta_dc vdta_gm cint_value
 
 all: bp
 
 # One bench at one corner
 # SAMPLES=30 adds the mismatch samples of a row that has them, JOBS the cores they share.
+# Every bench builds the netlists and layouts that it simulates first.
+$(BENCHES) vdta_dc vdta_gm cint_value: generate layout
+
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS)
 
@@ -45,6 +48,11 @@ layout:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "layout: PYTHON_EXE is not set (a Python with the klayout module)" >&2; exit 1; }
 	for script in layout/cint.py layout/vdta.py; do $(LAYOUT_PYTHON) $$script || exit 1; done
 
+# Pictures of the drawn cells into doc, with a scale bar and a caption
+layout-plots: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/vdta_first.gds vdta_first layout/vdta.py doc/vdta_layout.png
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/cint.gds cint layout/cint.py doc/cint_layout.png
+
 # Every configuration, as CI runs it
 signoff: generate layout
 	status=0; for config in signoff/*.toml; do \
@@ -56,6 +64,10 @@ signoff: generate layout
 plots:
 	$(PIP) -r doc/requirements.txt
 	python3 doc/plots.py
+
+# README, datasheet and pending figures from the last signoff run
+results:
+	python3 doc/results.py --write
 
 # Shortest block benches at the crossings of the corner ranges, outside CI
 crossings: generate layout
@@ -83,3 +95,7 @@ gate-leakage:
 # Input at 1 % THD and dynamic range at one corner, a stretch row outside CI
 dynamic-range:
 	signoff sim runs/dynamic_range.toml thd_amplitude --corner $(CORNER) --samples 0 -j 1
+
+# Settling from a supply ramp at Q codes 7 and 0 at one corner, outside CI
+settling: generate layout
+	signoff sim runs/settling.toml settling --corner $(CORNER) --samples 0 -j 1

@@ -170,13 +170,14 @@ def read_response(path):
 
 
 def q_law(f0_by_code, q_by_code):
-    """Spread of f0 against Q code 7, Q at code 0, and departure of Q from 8/(code+1) times Q at code 7."""
+    """f0 at Q code 7, the spread of f0 against it, Q at code 0, and departure of Q from 8/(code+1) times Q at code 7."""
     if len(f0_by_code) != Q_CODES or len(q_by_code) != Q_CODES:
         raise MeasureError(f"{len(f0_by_code)} Q codes, not {Q_CODES}")
     f0 = numpy.asarray(f0_by_code, dtype=float)
     q = numpy.asarray(q_by_code, dtype=float)
     q_ideal = 8 * q[Q_REFERENCE_CODE] / (numpy.arange(Q_CODES) + 1)
-    return {"f0_shift_pct": float(100 * (f0.max() - f0.min()) / f0[Q_REFERENCE_CODE]),
+    return {"f0_reference_hz": float(f0[Q_REFERENCE_CODE]),
+            "f0_shift_pct": float(100 * (f0.max() - f0.min()) / f0[Q_REFERENCE_CODE]),
             "q_top": float(q[0]),
             "q_law_error_pct": float(100 * numpy.max(numpy.abs(q / q_ideal - 1)))}
 

@@ -71,16 +71,17 @@ wrdata model_zn_{$case}.txt i(vzn)
 alter vzn ac = 0
 
 * Measure the input, capacitor and buffer admittances at 1 kHz
+* The outputs' currents give the transcapacitance from each input to each output.
 alter vp ac = 1
 destroy all
 ac lin 1 1k 1k
-wrdata model_vp_{$case}.txt i(vp)
+wrdata model_vp_{$case}.txt i(vp) i(vzp) i(vzn)
 alter vp ac = 0
 alter vn ac = 1
 alter vcap ac = 1
 alter vbuffer ac = 1
 destroy all
 ac lin 1 1k 1k
-wrdata model_vn_{$case}.txt i(vn) i(vcap) i(vbuffer)
+wrdata model_vn_{$case}.txt i(vn) i(vcap) i(vbuffer) i(vzp) i(vzn)
 .endc
 .end

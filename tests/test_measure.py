@@ -194,6 +194,17 @@ def test_q_sweep_finds_one_code_off_the_law(tmp_path):
     assert figures["f0_shift_pct"] == pytest.approx(1.0, abs=0.02)
 
 
+def test_q_sweep_gives_f0_at_its_reference_code(tmp_path):
+    q = [8 / (code + 1) for code in range(16)]
+    f0 = [2000.0] * 16
+    f0[7] = 1990.0
+    f0[0] = 2010.0
+    write_q_sweep(tmp_path, q, f0)
+    code, figures, error = run_script(tmp_path, "qsweep", "qsweep_code_{code}.txt")
+    assert code == 0, error
+    assert single(figures)["f0_reference_hz"] == pytest.approx(1990, rel=2e-4)
+
+
 def test_shift_over_three_codes(tmp_path):
     q = [8 / (code + 1) for code in range(16)]
     f0 = [2000.0] * 16
@@ -233,8 +244,10 @@ def test_two_pole_loop_gives_known_margin(loop, name, p2):
     assert figures["dc_loop_gain_db"] == pytest.approx(dc_db, abs=0.01)
 
 
-def test_loop_steps_report_the_smallest_margin(loop):
-    code, figures, error = run_script(loop, "loop", "fast=two_pole_loop.txt", "slow=two_pole_slow.txt")
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")], ids=["worst_last", "worst_first"])
+def test_loop_steps_report_the_smallest_margin(loop, order):
+    files = {"fast": "fast=two_pole_loop.txt", "slow": "slow=two_pole_slow.txt"}
+    code, figures, error = run_script(loop, "loop", *(files[label] for label in order))
     assert code == 0, error
     figures = single(figures)
     _, fc_slow, pm_slow = two_pole(30e3)
@@ -287,6 +300,28 @@ def test_dac_tables_read_their_planted_error(f_table, q_table, f0dac_inl, qdac_i
     assert figures["ibuf_na"] == pytest.approx(25.9, rel=1e-6)
     assert figures["f0dac_idd_na"] == pytest.approx(129.3, rel=1e-6)
     assert figures["qdac_idd_na"] == pytest.approx(34.3, rel=1e-6)
+
+
+def plant_error(folder, output, code, lsb):
+    """The clean f0 table with one output's current at one code off by lsb of its own unit."""
+    columns = measure.read_table(str(CASES / "dac_table_f0_clean.txt"))
+    current = columns[output].copy()
+    current[code] += lsb * current[measure.F_CODES - 1] / measure.F_CODES
+    columns[output] = current
+    path = folder / f"dac_table_f0_{output}_planted.txt"
+    write_table(path, columns)
+    return path
+
+
+@pytest.mark.parametrize("output", ["ibf1", "ibf2", "ifq"])
+def test_dac_inl_reads_an_error_in_each_output(tmp_path, output):
+    planted = plant_error(tmp_path, output, 37, 0.75)
+    code, figures, error = run_script(tmp_path, "dac", planted.name, str(CASES / "dac_table_q_clean.txt"))
+    assert code == 0, error
+    figures = single(figures)
+    assert figures["f0dac_inl_lsb"] == pytest.approx(0.75, abs=1e-5)
+    assert figures["qdac_inl_lsb"] == pytest.approx(0.0, abs=1e-5)
+    assert figures["iu_na"] == pytest.approx(1.7, rel=1e-6)
 
 
 def test_dac_code_missing_fails(tmp_path):
