@@ -204,10 +204,65 @@ Findings of the review of the revised plan
    * - 18
      - signoff's LVS is not KLayout's.
      - Misses a requirement
-     - ``layout/klayout_lvs.py`` runs the kit's KLayout LVS deck. signoff refuses it as a command bench, so ``.ci/run`` runs it on both cells and fails on a mismatch, and a pending row that starts with 'tool:' says why.
-     - ``.ci/run`` and ``signoff/pending``.
+     - ``layout/klayout_lvs.py`` runs the kit's KLayout LVS deck as a command bench without a cell in ``signoff/layout.toml`` (kind models), beside signoff's own LVS of each drawn cell.
+     - ``signoff run signoff/layout.toml`` (rows ``klayout_lvs_match_vdta_first`` and ``klayout_lvs_match_cint``), finding 22 below.
    * - 19
      - A layout fault in the capacitor's ties is caught by nothing.
      - Misses the layout fault
-     - The planted layout fault exchanges the capacitor's plates.
-     - The ``[[fault]]`` of ``signoff/cint.toml``, caught by LVS.
+     - The planted layout faults exchange the capacitor's plates and move the VDTA stage's tie strips.
+     - The ``[[fault]]`` of ``signoff/cint.toml``, caught by LVS, and the three of ``signoff/layout.toml`` (finding 22 below).
+
+Findings of the review of the delivered specification
+-----------------------------------------------------
+
+Every binding row was met at every corner when the model landed. The project was then run on a clean clone, and its own checks were tried against deliberate slips on scratch copies. The findings below that this stage covers are listed with the test or run that covers each; findings 24 to 27 and 32 to 36 belong to the follower, the margins and power-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - CI needed about 280 CPU minutes, and qsweep at ss_hot reached signoff's 30-minute time-out on a busy machine.
+     - Blocks CI
+     - The THD transient starts from the continuation's operating point with a 2 us step and 1.5 ms of settling (0.6515 % at tt and 0.7866 % at ss_cold against 0.652 % and 0.787 % from the supply ramp). The channel's window ends at 6 ms, once VOUT has settled (tt, ss_hot and ss_cold). One DAC sweep a corner, in the model bench, serves the DAC rows, and ``dac_codes`` is gone. ``model_f0_typical`` has a short bench of its own, ``model_typical``. At tt the continuation runs the deck at once. A chained case takes no transient start. The AC sweeps of ``bp`` and ``qsweep`` cover 300 Hz to 15 kHz, and ``bp`` reads its offset from the continuation's operating point. The small configurations run beside the channel's.
+     - ``.ci/run`` prints its wall time and CPU time at its end, and the README gives the minutes of each bench at each corner from that run (``doc/results.py``). Chaining the Q codes was tried and does not converge (design notes).
+   * - 21
+     - The continuation's last step was guarded by no test: with the typical header at 27 C in the corner's run, or with the dead-state check removed, every test passed.
+     - Could hide every corner
+     - ``tests/test_continuation.py`` runs the steps with the simulator replaced by a stub that reads each deck.
+     - ``test_corner_run_holds_the_corner_header_after_steps_at_27_c`` requires the corner's deck to hold exactly ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``; with the typical header at 27 C it fails, as do ``test_typical_process_when_hot_takes_the_warm_step`` and ``test_failed_chain_takes_the_steps``. With ``alive_lines`` reduced to ``op``, 14 tests fail, among them ``test_dead_solution_fails`` at each step and ``test_dead_corner_raises_from_solve``. ``test_case_without_its_parameter_fails`` covers a missing ``.param``.
+   * - 22
+     - The layout checks' ``tool:`` rows were not true: in kind models a command bench without a cell runs and its rows are judged.
+     - A false exception
+     - ``signoff/layout.toml`` (kind models) runs ``layout/rules.py`` and ``layout/klayout_lvs.py`` on both drawn cells with ``no_corners``, and the six ``tool:`` rows are gone. ``.ci/run`` has no layout loop of its own.
+     - ``signoff run signoff/layout.toml`` with three planted faults: the VDTA stage's tie strips of rows 2 and 3 drawn at row 1's height (``lu_b_vdta_first``, 7 violations), the capacitor's plates exchanged (``klayout_lvs_match_cint``, and ``lvs:cint`` in ``signoff/cint.toml``) and the capacitor's ring drawn 0.5 um from its lower plate (``wide_metal_spacing_cint``, 4 violations). No plausible slip in ``layout/vdta.py`` breaks the wide-metal rules, because its only wide lines are Metal1 ties and rails with 0.42 um or more beside them.
+   * - 23
+     - The model was compared with the transistors on f0 alone, so swapping C_LP with C_BP or IBF1 with IBF2, or flipping both output conductances, passed every model test.
+     - A model fault could pass
+     - The model bench compares Q and peak gain at the same code pairs. Matching Q at Q code 0 within 3 % needed the stages' transcapacitances, VCM's source resistance, the Q DAC's ratio at each f0 code and the lp and bp wire loads in the model.
+     - Rows ``model_q`` (``q_err_pct``, at most 3 %) and ``model_gain`` (``gain_err_db``, at most 0.5 dB) at every corner. ``test_model_with_unequal_values_follows_its_equations`` fails in all four of its cases for each of the three slips.
+   * - 28
+     - The routes between cells and the nets across the schematic blocks carried no wire load, and the channel's comment said that the drawn cells held them.
+     - Optimistic phase margin and f0
+     - The ALPIQ floor plan (``doc/floorplan.md``) places the cells at their drawn sizes. Each route gets 0.1 fF/um of its length in ``ip/alpiq_channel.spice``, and the DACs' gate lines and the buffer's inner nets get the same inside their netlists.
+     - Every channel row; ``buffer_loop`` (row ``buffer_phase_margin``) with the buffer's inner loads.
+   * - 29
+     - ``thd.py`` did not check that the channel was alive, ``channel.sp`` checked only that two amplitudes were positive, and the DAC sweep let VOUT sit at VDD.
+     - A dead corner could pass a row
+     - ``thd.py`` bounds the fundamental at VOUT (5 to 30 mV) and VOUT's level against VCM (0.05 to 0.4 V below). ``channel.sp`` bounds the input and output swings and VOUT's level, and fails unless two windows agree within 0.5 mV and 1 %. The DAC sweep bounds VCM - VOUT to 0.05 to 0.4 V.
+     - ``test_script_fails_on_a_dead_channel`` (four cases) in ``tests/test_thd.py``. The channel bench with IREF at 0.5 nA in a scratch copy fails with "output swing out of bounds". A scratch copy of the DAC deck with VOUT tied to VDD fails the model bench's check.
+   * - 30
+     - ``make bp`` failed on a fresh clone until ``make layout`` had run.
+     - A newcomer cannot start
+     - Every bench target of the Makefile builds the netlists and layouts first.
+     - The README's two commands on a clean clone.
+   * - 31
+     - The loop test passed its worst file last, so ``results[-1]`` in place of ``min`` passed, and the DAC INL test planted its error in one output of three.
+     - A check that cannot fail
+     - The loop test runs in both orders, and a 0.75 LSB error is planted in each of IBF1, IBF2 and IFQ in turn.
+     - ``test_loop_steps_report_the_smallest_margin[worst_first]`` fails with ``results[-1]``. ``test_dac_inl_reads_an_error_in_each_output[ibf1]``, ``[ibf2]`` and ``[ifq]`` each fail when that output is dropped from the INL loop.

@@ -67,28 +67,33 @@ def plot_bandpass(run, output):
 def plot_qsweep(run, output):
     """BP response at every Q code at the 2 kHz code, tt."""
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
-    colours = plt.cm.viridis(np.linspace(0, 0.9, len(Q_CODES)))
-    for code, colour in zip(Q_CODES, colours):
+    colours = plt.cm.viridis
+    scale = matplotlib.colors.Normalize(vmin=min(Q_CODES), vmax=max(Q_CODES))
+    for code in Q_CODES:
         frequency, gain = read_curve(run / f"spec/qsweep/tt/qsweep_code_{code}")
-        label = f"code {code}" if code in (0, 3, 7, 15) else None
-        axes.semilogx(frequency, gain, color=colour, linewidth=1, label=label)
-    axes.set_xlim(100, 40e3)
+        axes.semilogx(frequency, gain, color=colours(scale(code)), linewidth=1)
+    axes.set_xlim(300, 15e3)
     axes.set_ylim(-40, 20)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("VOUT/VIN (dB)")
-    axes.legend(loc="upper right", fontsize=8)
+
+    # Name every code on a colour bar
+    bar = figure.colorbar(matplotlib.cm.ScalarMappable(norm=scale, cmap=colours), ax=axes, ticks=list(Q_CODES))
+    bar.set_label("Q code (Q = 8/(code+1))", fontsize=8)
+    bar.ax.tick_params(labelsize=7)
     finish(figure, axes, f"Q codes 0 to 15 at the 2 kHz code, tt ({VIEW})", output)
 
 
 def plot_f0_law(run, output):
     """f0 against the f0 code from the model bench's transistor cases, at three corners."""
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+    codes = np.arange(64)
+    axes.plot(codes, (codes + 1) * 200.0, color="grey", linestyle=":", linewidth=0.8, zorder=1,
+              label="(F+1) x 200 Hz")
     for corner in CORNERS:
         f0 = [measure.read_response(str(run / f"spec/model/{corner}/tune_f{code}_q7.txt"))["f0_hz"]
               for code in F_CODES]
-        axes.plot(F_CODES, f0, marker="o", linewidth=1, label=corner)
-    codes = np.arange(64)
-    axes.plot(codes, (codes + 1) * 200.0, color="grey", linestyle="--", linewidth=0.8, label="(F+1) x 200 Hz")
+        axes.plot(F_CODES, f0, marker="o", markersize=4, linewidth=1, zorder=2, label=corner)
     axes.set_xlabel("f0 code F")
     axes.set_ylabel("f0 (Hz)")
     axes.legend(loc="upper left", fontsize=8)

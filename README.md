@@ -53,41 +53,6 @@ f0 is linear in the f0 code, f0 = (F+1) x about 200 Hz at tt (200.3 Hz at F = 0,
 
 The damping stage is sized for 1.5 to 110 nA. Codes with (F+1)(Q+1) below 8 or above 512 put its current outside that range, where its diodes and headroom are not guaranteed at the corners. Every Q code is inside the range at the 2 kHz code, and Q code 7 is inside it at every f0 code.
 
-## Results
-
-The figures below come from `.ci/run` on a clean clone of commit 3fe0a40, whose circuits and benches this commit keeps (`signoff run signoff/alpiq.toml`, 45 minutes for all of CI on 8 cores), with the VDTA stages and the capacitors simulated from their extracted layouts and the DACs and the buffer from the schematic with estimated wire loads; rows marked (model) come from the real-number model. The datasheet (`doc/datasheet.md`) gives every corner.
-
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| main_f0_typical, BP f0 at the 2 kHz code | 1800 to 2200 Hz | 2003.8 Hz | tt | met |
-| main_gain, channel from a supply ramp | -4 to 2 dB | -2.37 dB | ss_hot | met at all five corners |
-| f0_low, lowest f0 code | at most 500 Hz | 242.4 Hz | ff_cold | met at all five corners |
-| f0_high, highest f0 code | at least 8 kHz | 10.13 kHz | ss_hot | met at all five corners |
-| q_sweep_f0_shift, f0 spread over Q codes | at most 5 % | 0.84 % | ss_cold | met at all five corners |
-| q_top, Q at Q code 0 | at least 3.4 | 8.05 | ss_cold | met at all five corners |
-| thd, 30 mVpp at 2 kHz | at most 1 % | 0.787 % | ss_cold | met at all five corners |
-| noise, 100 Hz to 20 kHz | at most 80 uVrms | 76.9 uVrms | ff_hot | met at all five corners |
-| supply_current | at most 1.0 uA | 0.618 uA | tt | met |
-| f0_sigma, 30 mismatch samples | at most 4 % | 3.26 % | tt | met |
-| buffer_phase_margin | at least 45 deg | 60.1 deg | ff_cold | met at all five corners |
-| model_f0, model against transistors over codes (model) | at most 5 % | 0.76 % | ff_hot | met at all five corners |
-| psrr at 100 Hz (stretch) | at least 40 dB | 36.6 dB | ss_hot | missed at ss_hot and ss_cold (39.7 dB) |
-| dynamic_range (stretch, model) | at least 46 dB | 43.3 dB | ff_cold | missed at every corner |
-| f0dac_linearity, all 64 codes | at most 0.5 LSB | 0.218 LSB | ff_hot | met at all five corners |
-| qdac_linearity, all 16 codes | at most 0.5 LSB | 0.336 LSB | ff_hot | met at all five corners |
-| q_sweep_mismatch, 30 samples over Q codes 0, 7, 15 | at most 5 % | 3.80 % | tt | met |
-| q_law, Q against 8/(code+1) | at most 10 % | 3.53 % | ff_cold | met at all five corners |
-| model_f0_typical, the model's 2 kHz code (model) | 1800 to 2200 Hz | 2003.9 Hz | tt | met |
-| buffer_headroom, V(XD) - V(OUT) over bp's swing | at least 0.1 V | 0.055 V | ff_hot | missed at ff_hot, listed in `signoff/pending` |
-| vdta_headroom, vdta_diode_bias (`signoff/vdta_bias.toml`, schematic) | 0 mV, 5 UT | 29.8 mV, 5.14 UT | ff_cold, ff_hot | met at all five corners |
-| vdta_gm, cint (`signoff/vdta_first.toml`, `signoff/cint.toml`, extracted) | n 1.1 to 1.6; 18 to 22 pF | n 1.269 to 1.286; 18.013 to 21.987 pF, 19.999 pF at tt | | met at all five corners; DRC clean and LVS match |
-
-The rows from f0dac_linearity down are the project's own. Both drawn cells pass DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen; `.ci/run` also runs the kit's KLayout LVS and the project's LU.b and wide-metal scripts on both. The two planted circuit faults are caught (crossed f0 DAC bits by main_f0_typical, a divider of four stacks by model_f0_typical), and the capacitor with its plates exchanged by LVS. `signoff/pending` lists what is open: the buffer's headroom at ff_hot after three recorded attempts, the two stretch rows, and the layout checks that signoff cannot run, which `.ci/run` makes instead. The verdicts of that run are SIGNOFF OPEN for `alpiq`, `cint` and `vdta_first`, each with only listed items open, and SIGNOFF PASS for `vdta_bias`.
-
-The band-pass response at all sixteen Q codes at tt keeps its peak at 2 kHz while the peak gain follows Q from -7 to +17 dB (drawn by `doc/plots.py` from the Q sweep of the same run):
-
-![Q sweep at tt](doc/qsweep_tt.png)
-
 ## Using the project
 
 You need, already installed: ngspice 45, Icarus Verilog (`iverilog` and `vvp`, for the model), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout's Python module in the Python that `$PYTHON_EXE` names (the layout scripts), Magic and netgen (signoff's LVS and extraction), and `signoff`, the sign-off command of the project's machines. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`. Python's packages come from `requirements.txt`.
@@ -99,21 +64,47 @@ On a fresh machine, these two commands do all the set-up and run the channel at 
 
 | Command | What it runs | Time |
 |---|---|---|
-| `make bp` | The band-pass bench at tt on one core, without mismatch samples: f0_hz, peak_gain_db, bp_offset_mv | about 25 s |
+| `make bp` | Builds the netlists and layouts, then runs the band-pass bench at tt on one core, without mismatch samples: f0_hz, peak_gain_db, bp_offset_mv | about 20 s |
 | `make test` | Installs the Python packages and runs the tests of the measurement and layout scripts | about 30 s |
-| `make BENCH CORNER=ss_cold` | Any bench at any corner (`tune`, `qsweep`, `noise`, `channel`, and so on); `vdta_dc`, `vdta_gm` and `cint_value` run in their own configurations | 2 s to 12 minutes (qsweep at ss_cold) |
+| `make BENCH CORNER=ss_cold` | Any bench at any corner (`tune`, `qsweep`, `noise`, `channel`, and so on); `vdta_dc`, `vdta_gm` and `cint_value` run in their own configurations | 2 s to about 12 minutes (model at ss_cold) |
 | `make bp SAMPLES=30 JOBS=8` | The same bench with the 30 fixed-seed mismatch samples of its rows, on 8 cores | about 2 minutes |
-| `make model CORNER=tt` | The real-number model's bench at one corner: DAC sweep, block characterisation, the model in Icarus Verilog against the transistors' AC at eight codes, the model's 1 % THD point and the channel's noise | 8 to 12 minutes |
+| `make model CORNER=tt` | The real-number model's bench at one corner: the DAC sweep of every code with the DAC rows, block characterisation, the model in Icarus Verilog against the transistors' AC at eight code pairs on f0, Q and peak gain, the model's 1 % THD point and the channel's noise | 8 to 12 minutes |
+| `make model_typical` | The model at the 2 kHz code alone, from the DAC currents and stage biases of that code pair (row model_f0_typical) | about 35 s |
 | `make layout` | Draws the VDTA stage and the capacitor into `build/gds` | about 2 s |
+| `make layout-plots` | Draws both cells and redraws `doc/vdta_layout.png` and `doc/cint_layout.png` with a scale bar and a caption | about 5 s |
 | `make generate` | Runs every netlist writer into `build/generated` | about 2 s |
-| `make signoff` | Every configuration in `signoff/`, every row at every corner, and the planted faults | about 45 minutes on 8 cores |
+| `make signoff` | Every configuration in `signoff/` in turn, every row at every corner, and the planted faults | about 30 minutes on 8 cores |
 | `make crossings` | The shortest bench of each block at four crossing corners, outside CI (`doc/crossings.md`) | about 55 minutes on one core |
 | `make continuation-check` | bp and noise by a plain operating point and by continuation at tt and ff_cold, outside CI | about 3 minutes |
 | `make gate-leakage` | Gate leakage of a VDTA bias line at every corner, outside CI | about 1 minute |
 | `make dynamic-range` | Input amplitude at 1 % THD from the transistors' distortion transients and the dynamic range at one corner, outside CI, a check on the model's figure | about 20 minutes |
+| `make settling` | The channel from a supply ramp at Q codes 7 and 0 at one corner, with VOUT's settling time, outside CI (`runs/settling.toml`) | about 20 minutes |
 | `make plots` | Redraws the datasheet's curves from the last `make signoff` (installs `doc/requirements.txt`) | a few seconds |
+| `make results` | Writes the README's tables, the datasheet's characteristics and the figures of `signoff/pending` from the last `make signoff` | a few seconds |
 
-`.ci/run` installs what it uses, runs the tests, builds the netlists and layouts from source, runs the project's own layout checks, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+## Results
+
+The table below is written by `doc/results.py` from the `signoff run` of every configuration that `.ci/run` made on a clean clone of the commit named under Continuous integration. The VDTA stages and the capacitors are simulated from their extracted layouts, and the DACs and the buffer from the schematic with the estimated wire loads of the ALPIQ floor plan (`doc/floorplan.md`); rows marked model come from the real-number model. The datasheet (`doc/datasheet.md`) gives every corner.
+
+<!-- results: written by doc/results.py -->
+<!-- results: end -->
+
+The rows from f0dac_linearity down are the project's own. Both drawn cells pass DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen, and `signoff/layout.toml` runs the kit's KLayout LVS and the project's LU.b and wide-metal check on both. The planted faults are caught: the f0 DAC writer's crossed bits by main_f0_typical, its divider of four stacks by model_f0_typical, the capacitor's plates exchanged by LVS in both tools, the VDTA stage's tie strips drawn at one height by LU.b, and the capacitor's ring drawn 0.5 um from its lower plate by the wide-metal check. `signoff/pending` lists what is open, each with its figure.
+
+The band-pass response at all sixteen Q codes at tt keeps its peak at 2 kHz while the peak gain follows Q from -7 to +17 dB (drawn by `doc/plots.py` from the Q sweep of the same run):
+
+![Q sweep at tt](doc/qsweep_tt.png)
+
+## Continuous integration
+
+`.ci/run` installs what it uses, runs the tests, builds the netlists and layouts from source, runs `signoff run` on each configuration in `signoff/` (the small ones beside the channel's), prints `signoff/pending`, and ends with its wall time and the CPU time of everything it ran.
+
+CI_RUN_SENTENCE
+
+Minutes of one core that each bench took at each corner in that run, from the times of its run logs (the mismatch samples of a row are added into tt; faults are not counted here):
+
+<!-- run times: written by doc/results.py -->
+<!-- run times: end -->
 
 ## Documents
 

@@ -51,6 +51,7 @@ The damping stage is sized for 1.5 to 110 nA. Codes with (F+1)(Q+1) below 8 or a
 
 Every figure comes from `.ci/run` on a clean clone of commit 3fe0a40 (45 minutes on 8 cores), which runs `signoff run` on `signoff/alpiq.toml` and, where named, on `signoff/vdta_first.toml`, `signoff/cint.toml` and `signoff/vdta_bias.toml`; the circuits and benches of that commit are those of this datasheet. "Extracted" means the VDTA stages and the capacitors from their extracted layouts, with the DACs and the buffer from the schematic and estimated wire loads; "model" means the real-number model. Typical is tt (1.2 V, 27 C); minimum and maximum are over the five corners tt, ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner that gives each.
 
+<!-- characteristics: written by doc/results.py -->
 | Parameter | Condition | Min | Typ | Max | Limit | View |
 |---|---|---|---|---|---|---|
 | f0 at the 2 kHz code | F = 9, Q code 7 | 1593.2 Hz (ss_hot) | 2003.8 Hz | 2424.1 Hz (ff_cold) | 1800 to 2200 Hz at tt | extracted |
@@ -78,8 +79,20 @@ Every figure comes from `.ci/run` on a clean clone of commit 3fe0a40 (45 minutes
 | Capacitor | one cint at 1 kHz | 18.013 pF (ff_cold) | 19.999 pF | 21.987 pF (ss_hot) | 18 to 22 pF; 19.58 to 20.38 pF at tt | extracted |
 | VDTA stage slope factor | gm at 15 nA against IB/(2 n UT) | 1.269 (ss_cold) | 1.276 | 1.286 (ff_hot) | 1.1 to 1.6 | extracted |
 | VDTA headroom and diode bias | smallest VDS - VDSsat and diode VGS, 1.5 and 110 nA (`signoff/vdta_bias.toml`) | 29.8 mV (ff_cold); 5.14 UT (ff_hot) | | | VDS - VDSsat at least 0 mV; diodes at least 5 UT | schematic |
+<!-- characteristics: end -->
 
-f0 at the 2 kHz code is the bp bench's at tt and, at the other corners, the transistor side of the model bench (the same channel's AC at F = 9 and Q code 7). The dynamic range takes the model's 1 % THD point and the transistors' noise from `.noise` at the same corner. The model's 1 % point at tt, 37.17 mVpp, agrees with 37.20 mVpp from the transistors' distortion transients (`make dynamic-range`, outside CI).
+f0 at the 2 kHz code is the Q sweep's case at Q code 7, which is the bp bench's circuit, at every corner. The dynamic range takes the model's 1 % THD point and the transistors' noise from `.noise` at the same corner. The transistors' own distortion transients reach 1 % THD at 37.21 mVpp at tt (`make dynamic-range`, outside CI, with the VDTA stage from the schematic, on the sources of this datasheet), a check on the model's point in the table.
+
+## Start-up and settling
+
+The channel needs no start-up circuit: it starts from the supply ramp with every bias set by IREF. After a supply ramp of 200 us with the input held at VCM, VOUT comes within 1 mV of its final level, and stays there, after the times below. At high Q the loop rings at f0 with a time constant of 2Q/w0 (1.3 ms at Q code 0 and 2 kHz), so allow for the longer time before you use the output.
+
+| Q code | Settling within 1 mV, tt | ss_cold | VOUT's swing about its level on the way, tt |
+|---|---|---|---|
+| 7 (Q = 1) | 2.7 ms | 2.6 ms | 37 mVpp |
+| 0 (Q = 8) | 14.9 ms | 14.7 ms | 579 mVpp |
+
+These come from `make settling` (`signoff sim runs/settling.toml settling`) at tt and ss_cold, on the extracted VDTA stage and capacitor with the schematic DACs and buffer, at the 2 kHz code. The channel bench itself measures from 4 ms on, at Q code 7.
 
 ## Curves
 
@@ -97,7 +110,7 @@ Each plot is drawn by `doc/plots.py` from the bench outputs of the same CI run. 
 
 ## Layout
 
-The two VDTA stages and the capacitor are drawn by `layout/vdta.py` and `layout/cint.py` and are clean in the kit's KLayout DRC deck and in LVS (signoff's Magic and netgen, and the kit's KLayout LVS). The channel uses three copies of the stage (VDTA1, and VDTA2's two stages) and two of the capacitor.
+The VDTA stage and the capacitor are drawn by `layout/vdta.py` and `layout/cint.py` and are clean in the kit's KLayout DRC deck and in LVS (signoff's Magic and netgen in `signoff/vdta_first.toml` and `signoff/cint.toml`, and the kit's KLayout LVS with the project's LU.b and wide-metal check in `signoff/layout.toml`). The channel uses three copies of the stage (VDTA1, and VDTA2's two stages) and two of the capacitor.
 
 | Cell | Size | Area | Copies | Area in the channel |
 |---|---|---|---|---|
@@ -105,7 +118,7 @@ The two VDTA stages and the capacitor are drawn by `layout/vdta.py` and `layout/
 | `cint` | 129.22 x 129.22 um | 16698 um^2 | 2 | 33396 um^2 |
 | Drawn core | | | | 48492 um^2 (0.048 mm^2) before placement |
 
-The f0 DAC, the Q DAC and the output buffer are not drawn yet; their figures come from the schematic with estimated wire loads.
+The f0 DAC, the Q DAC and the output buffer are not drawn yet; their figures come from the schematic with the estimated wire loads of the ALPIQ floor plan (`doc/floorplan.md`), which also places the drawn cells.
 
 ![VDTA stage](vdta_layout.png)
 
@@ -113,13 +126,35 @@ The f0 DAC, the Q DAC and the output buffer are not drawn yet; their figures com
 
 ## Real-number model
 
-`model/alpiq_channel.sv` is a timed real-number SystemVerilog model of the channel for chip simulations. It integrates the two node equations of the biquad in fixed steps (parameter `STEP_NS`, in ns; 500 steps a period of f0 keep f0 within 0.2 %), with each stage's current IB tanh(v/(2 n UT)), clipped at the fold limit, less its output conductance, and VOUT from the buffer's measured gain and level. Its ports are the channel's: `VIN`, `VCM`, `IREF`, `VDD`, `VSS` and `VOUT` as `real`, `F[5:0]` and `Q[3:0]` as buses. Outside 1.08 to 1.32 V, or without IREF, it holds its nodes at VSS.
+`model/alpiq_channel.sv` is a timed real-number SystemVerilog model of the channel for chip simulations. It integrates the two node equations of the biquad in fixed steps (parameter `STEP_NS`, in ns; 500 steps a period of f0 keep f0 within 0.2 %). Each stage's current is IB tanh(v/(2 n UT)), clipped at the fold limit, less its output conductance, plus the stage's transcapacitances from its inputs to its outputs, which lower the loop's damping by a fixed share of gm and so show most at high Q. The unused outputs of the stages drive the VCM net, and their current moves the common mode that the stages see through the net's source resistance, the parameter `VCM_OHMS` (in ohm, 0 by default; the benches feed VCM through 10 kohm, and the model bench sets that). The damping stage's bias follows the Q DAC's ratio at the Q code and its change with the DAC's input current over the f0 codes. VOUT follows a cubic fit of the buffer's DC curve about VCM (level, gain, square and cube terms), not a gain and a level. Its ports are the channel's: `VIN`, `VCM`, `IREF`, `VDD`, `VSS` and `VOUT` as `real`, `F[5:0]` and `Q[3:0]` as buses. Outside 1.08 to 1.32 V, at a code with an unknown (x or z) bit or one that its parameter file does not hold, or without IREF, it holds its nodes and VOUT at VSS and reports the cause with `$warning`, once each time it arises.
+
+The model leaves out:
+
+- noise: the dynamic range takes the transistors' noise from `.noise` in the same bench;
+- the supply's effect inside 1.08 to 1.32 V: the parameters are taken at the corner's supply, and VDD only turns the model on and off;
+- the stages' own even-order distortion: each stage's curve is odd about its offset, so even harmonics come only from the buffer's square term and the offsets;
+- the buffer's frequency response, which lifts the transistors' response towards the top of the band; the model's f0 falls about 1 % below the transistors' at F = 63 (table below);
+- start-up: both nodes start at VCM once the supply, the codes and IREF are valid (the channel's own start-up from a supply ramp is the channel bench's).
 
 The model includes `alpiq_parameters.svh`, which you make for a corner with
 
     make model CORNER=tt
 
-and find in `build/signoff/alpiq/spec/model/tt/`. That folder is emptied first, so it also clears the last `make signoff`; a whole `make signoff` leaves the parameters of all five corners there. The bench takes the DAC currents at every f0 and Q code, each stage's large-signal curve at five bias currents, the output conductances, the node capacitances and the buffer's curve from block simulations of the same netlists at that corner, and then compares the model with the transistors. Compile with Icarus Verilog:
+and find in `build/signoff/alpiq.sim.model/spec/model/tt/`; a whole `make signoff` leaves the files of all five corners in `build/signoff/alpiq/spec/model/`. The bench sweeps both DACs over every f0 and Q code (the same sweep gives the rows f0dac_linearity and qdac_linearity), takes each stage's large-signal curve at five bias currents, its output conductances and transcapacitances, the node capacitances and the buffer's curve from block simulations of the same netlists at that corner, adds the estimated wire loads of lp and bp from the channel's netlist, and then compares the model with the transistors' AC at F = 0, 3, 9, 21, 42 and 63 with Q code 7 and at Q codes 0 and 15 with F = 9: on f0 (row model_f0), on Q (row model_q) and on the peak gain from VIN to VOUT (row model_gain). It takes about 8 CPU minutes at tt and 12 at ss_cold.
+
+| Model against the transistors, largest error over the eight code pairs | tt | ss_cold | Limit |
+|---|---|---|---|
+| f0 | 0.94 % (F = 63) | 0.95 % (F = 63) | at most 5 % |
+| Q | 0.96 % (F = 63) | 1.01 % (F = 63) | at most 3 % |
+| Peak gain VIN to VOUT | 0.070 dB (F = 63) | 0.071 dB (F = 63) | at most 0.5 dB |
+
+These come from `signoff sim signoff/alpiq.toml model` at tt and at ss_cold on the sources of this datasheet (model, against the extracted VDTA stages and capacitors and the schematic DACs and buffer); the other corners come from the next CI run.
+
+    make model_typical
+
+makes the parameters of the 2 kHz code alone (F = 9, Q code 7) in `build/signoff/alpiq.sim.model_typical/spec/model_typical/tt/`, in under a CPU minute at tt: it takes the DAC currents of that code pair, characterises the stage at that pair's biases and runs the model there. Its f0, 2000.7 Hz at tt (model, `signoff sim signoff/alpiq.toml model_typical`), is the row model_f0_typical. With that file the model warns at any other code.
+
+Compile with Icarus Verilog, and set `VCM_OHMS` where you place the model if your VCM net has a source resistance:
 
     iverilog -g2012 -I RUN_FOLDER -o channel.vvp model/alpiq_channel.sv YOUR_BENCH.sv
 
@@ -127,10 +162,12 @@ and find in `build/signoff/alpiq/spec/model/tt/`. That folder is emptied first, 
 
 ## Unmet and stretch rows
 
-| Row | Figure | Limit | What was done |
-|---|---|---|---|
-| buffer_headroom (the project's own) | 0.055 V at ff_hot | at least 0.1 V | three attempts on the level shifter and the input device (design notes); near the top of bp's swing at Q code 0 and ff_hot the buffer's input device runs near triode |
-| psrr (stretch) | 36.6 dB at ss_hot, 39.7 dB at ss_cold | at least 40 dB | the buffer's supply path dominates; one attempt, a longer PMOS stack, gave 32.2 dB |
-| dynamic_range (stretch) | 43.3 dB at ff_cold, 44.1 dB at tt | at least 46 dB | a 1:4 multi-tanh doublet gave 49.3 dB but 85 to 104 uVrms of noise against 80, so the single pairs stay |
+The figures of these rows at every corner are in the electrical characteristics above, and `signoff/pending` gives each worst figure from the same run.
 
-`signoff/pending` holds these rows and the layout checks that signoff cannot run as benches (the kit's KLayout LVS and the project's LU.b and wide-metal scripts), which `.ci/run` runs on both drawn cells instead.
+| Row | Limit | What was done |
+|---|---|---|
+| buffer_headroom (the project's own) | at least 0.1 V | three attempts on the level shifter and the input device (design notes); near the top of bp's swing at ff_hot the buffer's input device runs near triode |
+| psrr (stretch) | at least 40 dB | the buffer's supply path dominates; one attempt, a longer PMOS stack, gave 32.2 dB |
+| dynamic_range (stretch) | at least 46 dB | a 1:4 multi-tanh doublet gave 49.3 dB but 85 to 104 uVrms of noise against 80, so the single pairs stay |
+
+`signoff/pending` holds these rows.

@@ -111,3 +111,23 @@ None meets the row without losing the loop at the slow corners, so the buffer st
 **Nodes started at 0 V.** The model's `initial` block read VCM before the bench had set it, so lp and bp started at 0 V and the settling hid it. Both nodes now start at VCM on the first step.
 
 **Characterisation at ss.** A DC sweep of the stage from one end fell to source stepping at every point and took 7 minutes at tt; each half now starts from balance and takes about 7 s. A deck with the five stages, the capacitor and the buffer found no operating point at ss and 27 C in 5 minutes, while each stage alone converged in about 5 s. The deck now holds one stage, run at each bias in turn from the 2 kHz code's bias down and then up, and the characterisation takes 46 s at ss_cold.
+
+## Simulation time
+
+Figures in this section are CPU seconds of one `signoff sim signoff/alpiq.toml BENCH --corner CORNER --samples 0 -j 1` run each, from `/usr/bin/time`, on the extracted VDTA stage and capacitor.
+
+**CI past its time-out.** A clean clone on a loaded machine ran `.ci/run` for 80 minutes, and qsweep at ss_hot reached signoff's 30-minute time-out, so the run failed. The run needed about 280 CPU minutes: every bench that needs an operating point solved each case from 27 C in up to four steps, the channel and THD transients ran 12 and 9 ms from a supply ramp, the model bench and dac_codes both swept all 80 DAC codes, and the model fault reran the whole model. The fixes, each with its bench before and after at tt:
+
+| Change | Bench | Before | After |
+|---|---|---|---|
+| THD from the continuation's operating point, 2 us step, 1.5 ms settling, five periods (0.6514 % against 0.6520 % from the ramp; 0.7866 % against 0.7874 % at ss_cold) | thd | 301 s | 99 s |
+| Channel window of two periods ending at 5 ms, once VOUT has settled | channel | 531 s | 247 s |
+| The AC deck's own operating point checked (keepopinfo), so the corner's run solves the circuit once, and no warm step at tt | qsweep | 367 s | 189 s |
+| The same, and bp's offset from that operating point | bp | 27 s | 14 s |
+| The same | tune | 61 s | 29 s |
+| One DAC sweep a corner, in the model bench, with no transient start in a chained case | model and dac_codes | 532 s and 204 s | 493 s |
+| The model's typical row on a bench of its own | model fault | the model bench | 34 s |
+
+**Settling of the channel window.** The channel from a supply ramp (30 mVpp at 2 kHz, Q code 7) settles within 0.04 mV of its mean and 0.5 % of its swing by 3 ms at tt, ss_hot and ss_cold, and within 0.01 mV and 0.02 % by 4 ms (12 ms runs of the earlier bench, read in periods of 0.5 ms). The bench now measures from 4 to 5 ms and fails unless its two windows agree within 0.5 mV and 1 %.
+
+**Q codes do not chain.** Starting each Q code at the corner from the last code's solution fails: the code's select lines, tee and drain nodes flip between rails, and Newton diverges from the old code's values (to NaN at tt, and at ss_cold after 101 iterations, 9 s), while source stepping then takes 23 s, more than the steps. Dropping the Q DAC's nodes from the start failed at ss_cold as well. Each Q code therefore takes the steps from 27 C. A chained start keeps Newton and source stepping but never the 20 ms transient start, which at ss_cold made the DAC sweep take 1,129 s; it now takes 271 s there.
