@@ -11,6 +11,7 @@ otherwise. Any missing row, figure or corner fails.
 """
 
 import argparse
+import csv
 import json
 import math
 import pathlib
@@ -149,20 +150,20 @@ def load_rows():
 
 
 def read_values(run, name):
-    """Row values at each corner from a configuration's values.csv."""
+    """Row values at each corner, or sample, from a configuration's values.csv."""
     path = run / name / "spec" / "values.csv"
     if not path.is_file():
         raise ResultsError(f"{path}: missing; run signoff first")
-    values = {}
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+    with open(path, newline="") as file:
+        lines = list(csv.reader(file))
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
         raise ResultsError(f"{path}: no header of row, where and value")
-    for number_, line in enumerate(lines[1:], 2):
-        words = line.split(",")
+    values = {}
+    for number_, words in enumerate(lines[1:], 2):
         try:
             values.setdefault(words[0], {})[words[1]] = float(words[2])
         except (IndexError, ValueError):
-            raise ResultsError(f"{path}:{number_}: not a row, a corner and a number: {line!r}") from None
+            raise ResultsError(f"{path}:{number_}: not a row, a corner and a number: {','.join(words)!r}") from None
     return values
 
 
@@ -178,7 +179,7 @@ def bench_figures(run, name, bench, corner):
     """Figures that a bench printed at one corner, from its run's log."""
     folder = run / name / "spec" / bench / corner
     figures = {}
-    for log in ("run.log", "command.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.is_file():
             for line in path.read_text().splitlines():
@@ -233,7 +234,8 @@ def readme_table(rows, values):
             raise ResultsError(f"{name}: row {row} has no limit or no value in this run")
         corner, value = worst(spec, found)
         unit = f" {spec['unit']}" if spec.get("unit") else ""
-        lines.append(f"| {row}, {words} | {limit_text(spec)} | {number(value, 4)}{unit} | {corner} | "
+        digits = 5 if abs(value) >= 1000 else 4
+        lines.append(f"| {row}, {words} | {limit_text(spec)} | {number(value, digits)}{unit} | {corner} | "
                      f"{view} | {status_text(spec, found)} |")
     return lines
 
