@@ -229,8 +229,8 @@ Every binding row was met at every corner when the model landed. The project was
    * - 20
      - CI needed about 280 CPU minutes, and qsweep at ss_hot reached signoff's 30-minute time-out on a busy machine.
      - Blocks CI
-     - The THD transient starts from the continuation's operating point with a 2 us step and 1.5 ms of settling (0.6515 % at tt and 0.7866 % at ss_cold against 0.652 % and 0.787 % from the supply ramp). The channel's window ends at 6 ms, once VOUT has settled (tt, ss_hot and ss_cold). One DAC sweep a corner, in the model bench, serves the DAC rows, and ``dac_codes`` is gone. ``model_f0_typical`` has a short bench of its own, ``model_typical``. At tt the continuation runs the deck at once. A chained case takes no transient start. The AC sweeps of ``bp`` and ``qsweep`` cover 300 Hz to 15 kHz, and ``bp`` reads its offset from the continuation's operating point. The small configurations run beside the channel's.
-     - ``.ci/run`` prints its wall time and CPU time at its end, and the README gives the minutes of each bench at each corner from that run (``doc/results.py``). Chaining the Q codes was tried and does not converge (design notes).
+     - The THD transient starts from the continuation's operating point with a 2 us step and 1.5 ms of settling (0.6515 % at tt and 0.7866 % at ss_cold against 0.652 % and 0.787 % from the supply ramp). The channel's window ends at 6 ms, once VOUT has settled (tt, ss_hot and ss_cold). One DAC sweep a corner, in the model bench, serves the DAC rows, and ``dac_codes`` is gone. ``model_f0_typical`` has a short bench of its own, ``model_typical``. At the corner, an AC deck's own operating point is checked (keepopinfo), so the circuit is solved once, and at tt the continuation runs the deck at once. A chained case takes no transient start. The AC sweeps of ``bp`` and ``qsweep`` cover 300 Hz to 15 kHz. The small configurations run beside the channel's, and the layout checks at tt alone. ``qsweep``, up to 9.6 minutes a corner, has a time-out of 40 minutes.
+     - ``.ci/run`` on a clean clone of commit 25108ab: 23 min 36 s on 8 cores and 170.3 CPU minutes, printed at its end; the README gives the minutes of each bench at each corner from that run (``doc/results.py``). Chaining the Q codes was tried and does not converge (design notes).
    * - 21
      - The continuation's last step was guarded by no test: with the typical header at 27 C in the corner's run, or with the dead-state check removed, every test passed.
      - Could hide every corner

@@ -49,7 +49,7 @@ Each gm is IB/(2 n UT) in weak inversion, so f0 follows the f0 DAC's current and
 
 ## Codes
 
-f0 is linear in the f0 code, f0 = (F+1) x about 200 Hz at tt (200.3 Hz at F = 0, 2003.8 Hz at F = 9 and 12753 Hz at F = 63 from the tune and bp benches of the signoff run under Results), and F = 9 is the 2 kHz code. Code 0 keeps one unit on, so the channel is never dead. Q = 8/(Q+1) for Q codes 0 to 15 (Q = 8 at code 0, Q = 1 at code 7, Q = 0.5 at code 15), independent of F to first order. The peak gain at bp equals Q; VOUT has the buffer's loss of about 1.1 dB after it.
+f0 is linear in the f0 code, f0 = (F+1) x about 200 Hz at tt (200.1 Hz at F = 0, 2001.6 Hz at F = 9 and 12738 Hz at F = 63 from the tune and bp benches of the signoff run under Results, extracted core), and F = 9 is the 2 kHz code. Code 0 keeps one unit on, so the channel is never dead. Q = 8/(Q+1) for Q codes 0 to 15 (Q = 8 at code 0, Q = 1 at code 7, Q = 0.5 at code 15), independent of F to first order. The peak gain at bp equals Q; VOUT has the buffer's loss of about 1.1 dB after it.
 
 The damping stage is sized for 1.5 to 110 nA. Codes with (F+1)(Q+1) below 8 or above 512 put its current outside that range, where its diodes and headroom are not guaranteed at the corners. Every Q code is inside the range at the 2 kHz code, and Q code 7 is inside it at every f0 code.
 
@@ -87,6 +87,34 @@ On a fresh machine, these two commands do all the set-up and run the channel at 
 The table below is written by `doc/results.py` from the `signoff run` of every configuration that `.ci/run` made on a clean clone of the commit named under Continuous integration. The VDTA stages and the capacitors are simulated from their extracted layouts, and the DACs and the buffer from the schematic with the estimated wire loads of the ALPIQ floor plan (`doc/floorplan.md`); rows marked model come from the real-number model. The datasheet (`doc/datasheet.md`) gives every corner.
 
 <!-- results: written by doc/results.py -->
+| Row | Limit | Worst figure | Corner | View | Status |
+|---|---|---|---|---|---|
+| main_f0_typical, BP f0 at the 2 kHz code | 1800 to 2200 Hz | 2001.6 Hz | tt | extracted core | met |
+| main_gain, channel from a supply ramp | -4 to 2 dB | -2.382 dB | ss_hot | extracted core | met at all five corners |
+| f0_low, lowest f0 code | at most 500 Hz | 242.2 Hz | ff_cold | extracted core | met at all five corners |
+| f0_high, highest f0 code | at least 8000 Hz | 10115 Hz | ss_hot | extracted core | met at all five corners |
+| q_sweep_f0_shift, f0 spread over Q codes | at most 5 % | 0.8223 % | ss_cold | extracted core | met at all five corners |
+| q_top, Q at Q code 0 | at least 3.4 | 8.055 | ss_cold | extracted core | met at all five corners |
+| thd, 30 mVpp at 2 kHz | at most 1 % | 0.7866 % | ss_cold | extracted core | met at all five corners |
+| noise, 100 Hz to 20 kHz | at most 80 uVrms | 76.92 uVrms | ff_hot | extracted core | met at all five corners |
+| supply_current, typical | at most 1 uA | 0.6182 uA | tt | extracted core | met |
+| f0_sigma, 30 mismatch samples | at most 0.04 | 0.03252 | tt, sigma/mean of 30 samples | extracted core | met |
+| buffer_phase_margin, 2 pF | at least 45 deg | 59.91 deg | ff_cold | schematic | met at all five corners |
+| model_f0, model against transistors over codes | at most 5 % | 0.9487 % | ss_cold | model | met at all five corners |
+| psrr, 100 Hz | at least 40 dB | 36.58 dB | ss_hot | extracted core | stretch, missed at ss_hot, ss_cold, listed in `signoff/pending` |
+| dynamic_range, model's 1 % THD point over the noise | at least 46 dB | 43.33 dB | ff_cold | model | stretch, missed at tt, ss_hot, ff_cold, ss_cold, ff_hot, listed in `signoff/pending` |
+| f0dac_linearity, all 64 codes | at most 0.5 LSB | 0.2171 LSB | ff_hot | schematic | met at all five corners |
+| qdac_linearity, all 16 codes | at most 0.5 LSB | 0.3360 LSB | ff_hot | schematic | met at all five corners |
+| q_sweep_mismatch, 30 samples over Q codes 0, 7, 15 | at most 5 % | 3.800 % | tt sample 23 | extracted core | met |
+| q_law, Q against 8/(code+1) | at most 10 % | 3.513 % | ff_cold | extracted core | met at all five corners |
+| model_q, model's Q against transistors | at most 3 % | 1.448 % | ff_cold | model | met at all five corners |
+| model_gain, model's peak gain against transistors | at most 0.5 dB | 0.1827 dB | ff_hot | model | met at all five corners |
+| model_f0_typical, the model's 2 kHz code | 1800 to 2200 Hz | 2000.7 Hz | tt | model | met |
+| buffer_headroom, V(XD) - V(OUT) over bp's swing | at least 0.1 V | 0.05484 V | ff_hot | schematic | missed at ff_hot, listed in `signoff/pending` |
+| vdta_headroom, smallest VDS - VDSsat | at least 0 mV | 29.80 mV | ff_cold | schematic | met at all five corners |
+| vdta_diode_bias, smallest diode VGS | at least 5 UT | 5.144 UT | ff_hot | schematic | met at all five corners |
+| vdta_gm, slope factor from gm at 15 nA | 1.1 to 1.6 | 1.269 | ss_cold | extracted | met at all five corners |
+| cint_value, one capacitor at 1 kHz | 18 to 22 pF | 21.99 pF | ss_hot | extracted | met at all five corners |
 <!-- results: end -->
 
 The rows from f0dac_linearity down are the project's own. Both drawn cells pass DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen, and `signoff/layout.toml` runs the kit's KLayout LVS and the project's LU.b and wide-metal check on both. The planted faults are caught: the f0 DAC writer's crossed bits by main_f0_typical, its divider of four stacks by model_f0_typical, the capacitor's plates exchanged by LVS in both tools, the VDTA stage's tie strips drawn at one height by LU.b, and the capacitor's ring drawn 0.5 um from its lower plate by the wide-metal check. `signoff/pending` lists what is open, each with its figure.
@@ -99,19 +127,43 @@ The band-pass response at all sixteen Q codes at tt keeps its peak at 2 kHz whil
 
 `.ci/run` installs what it uses, runs the tests, builds the netlists and layouts from source, runs `signoff run` on each configuration in `signoff/` (the small ones beside the channel's), prints `signoff/pending`, and ends with its wall time and the CPU time of everything it ran.
 
-CI_RUN_SENTENCE
+The run that the tables of this README and of the datasheet come from was `.ci/run` on a clean clone of commit 25108ab with an empty HOME, on 8 cores: it took 23 min 36 s and 170.3 CPU minutes, with SIGNOFF OPEN for `alpiq` (only listed items open) and SIGNOFF PASS for `cint`, `layout`, `vdta_bias` and `vdta_first`, and every planted fault caught. No bench at any corner used more than a third of its time-out. On a machine of 2 cores the same 170 CPU minutes come to about 85 minutes, an estimate that was not run.
 
-Minutes of one core that each bench took at each corner in that run, from the times of its run logs (the mismatch samples of a row are added into tt; faults are not counted here):
+Minutes of one core that each bench took at each corner in that run, from the times of its run logs. The 30 mismatch samples of a row are given as (+N) in the tt column, and the faults' reruns are not counted.
 
 <!-- run times: written by doc/results.py -->
+| Configuration | Bench | tt | ss_hot | ff_cold | ss_cold | ff_hot | Total |
+|---|---|---|---|---|---|---|---|
+| alpiq | bp | 0.5 (+6.2) |  |  |  |  | 6.8 |
+| alpiq | buffer_dc | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| alpiq | buffer_loop | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
+| alpiq | channel | 4.9 | 4.5 | 4.5 | 5.0 | 4.3 | 23.2 |
+| alpiq | idd | 0.4 |  |  |  |  | 0.4 |
+| alpiq | model | 8.1 | 11.0 | 10.9 | 12.0 | 10.3 | 52.2 |
+| alpiq | model_typical | 0.5 |  |  |  |  | 0.5 |
+| alpiq | noise | 0.5 | 0.7 | 0.7 | 0.6 | 0.6 | 3.0 |
+| alpiq | psrr | 0.3 | 0.7 | 0.6 | 0.7 | 0.7 | 3.0 |
+| alpiq | qsweep | 3.7 | 9.3 | 9.2 | 9.4 | 9.6 | 41.3 |
+| alpiq | qsweep_mismatch | (+20.9) |  |  |  |  | 20.9 |
+| alpiq | thd | 1.9 | 2.1 | 2.1 | 2.1 | 1.8 | 10.0 |
+| alpiq | tune | 0.9 | 1.6 | 1.3 | 1.3 | 1.2 | 6.2 |
+| cint | cint_value | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| layout | klayout_lvs_cint | 0.2 |  |  |  |  | 0.2 |
+| layout | klayout_lvs_vdta_first | 0.3 |  |  |  |  | 0.3 |
+| layout | rules_cint | 0.0 |  |  |  |  | 0.0 |
+| layout | rules_vdta_first | 0.0 |  |  |  |  | 0.0 |
+| vdta_bias | vdta_dc | 0.5 | 0.6 | 0.6 | 0.8 | 0.3 | 2.8 |
+| vdta_first | vdta_gm | 0.2 | 0.2 | 0.2 | 0.3 | 0.2 | 1.1 |
+| all | | | | | | | 172.1 |
 <!-- run times: end -->
 
 ## Documents
 
 | File | Contents |
 |---|---|
-| `doc/datasheet.md` | The datasheet: pins, codes, electrical characteristics over the corners, curves and the model |
+| `doc/datasheet.md` | The datasheet: pins, codes, electrical characteristics over the corners, start-up and settling, curves and the model |
 | `doc/design_review.rst` | Failing cases found by the design reviews, their fixes and the runs that cover them |
 | `doc/design_notes.md` | Design failures met on the way, with their causes and fixes |
 | `doc/crossings.md` | Block figures at the crossings of the corner ranges |
+| `doc/floorplan.md` | The ALPIQ floor plan: where the cells sit and the wire load of each route |
 | `signoff/pending` | Rows not met yet and parts not built yet |

@@ -131,3 +131,7 @@ Figures in this section are CPU seconds of one `signoff sim signoff/alpiq.toml B
 **Settling of the channel window.** The channel from a supply ramp (30 mVpp at 2 kHz, Q code 7) settles within 0.04 mV of its mean and 0.5 % of its swing by 3 ms at tt, ss_hot and ss_cold, and within 0.01 mV and 0.02 % by 4 ms (12 ms runs of the earlier bench, read in periods of 0.5 ms). The bench now measures from 4 to 5 ms and fails unless its two windows agree within 0.5 mV and 1 %.
 
 **Q codes do not chain.** Starting each Q code at the corner from the last code's solution fails: the code's select lines, tee and drain nodes flip between rails, and Newton diverges from the old code's values (to NaN at tt, and at ss_cold after 101 iterations, 9 s), while source stepping then takes 23 s, more than the steps. Dropping the Q DAC's nodes from the start failed at ss_cold as well. Each Q code therefore takes the steps from 27 C. A chained start keeps Newton and source stepping but never the 20 ms transient start, which at ss_cold made the DAC sweep take 1,129 s; it now takes 271 s there.
+
+**Layout checks at every corner.** In the first CI run of `signoff/layout.toml`, signoff ran each command bench at all five corners although each carries `no_corners`, so the kit's KLayout LVS of both cells ran five times (about 3 CPU minutes). No corner bears on these checks, so the configuration now lists the typical corner alone.
+
+**qsweep near a third of its time-out.** In the same run qsweep took 9.2 to 9.7 minutes at each corner but tt, against 10 minutes, a third of signoff's default time-out, because every Q code takes the steps from 27 C. Its entry now sets a time-out of 40 minutes; in the run that the README cites it took at most 9.6 minutes.
