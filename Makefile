@@ -12,7 +12,7 @@ CROSSING_BENCHES = bp tune dac_codes buffer_dc buffer_loop
 CROSSING_CORNERS = ff_hot_low_supply ss_cold_high_supply ss_cold_fast_passives ff_hot_slow_passives
 WRITERS = ip/write_f0dac.py ip/write_qdac.py ip/write_vdta.py benches/write_dac_codes.py
 
-.PHONY: all test generate layout layout-plots signoff plots crossings continuation-check gate-leakage dynamic-range settling results \
+.PHONY: all test generate layout layout-plots signoff plots crossings continuation-check gate-leakage dynamic-range settling mismatch vcm-impedance results \
 	$(BENCHES) vdta_dc vdta_gm cint_value
 
 all: bp
@@ -96,6 +96,18 @@ gate-leakage:
 dynamic-range:
 	signoff sim runs/dynamic_range.toml thd_amplitude --corner $(CORNER) --samples 0 -j 1
 
+# f0 spread over 200 mismatch samples of bp at tt with its confidence interval, outside CI
+# The first 30 seeds are those of the f0_sigma row. JOBS=8 shares the samples out.
+mismatch: generate layout
+	signoff sim $(CONFIG) bp --corner tt --samples 200 -j $(JOBS) --out build/mismatch
+	python3 doc/mismatch.py build/mismatch --samples 200 --commit "$$(git rev-parse --short HEAD)" --write
+
 # Settling from a supply ramp at Q codes 7 and 0 at one corner, outside CI
 settling: generate layout
 	signoff sim runs/settling.toml settling --corner $(CORNER) --samples 0 -j 1
+
+# Channel with VCM through stepped source impedances at one corner, outside CI
+vcm-impedance: generate layout
+	for bench in vcm_response vcm_distortion vcm_qsweep; do \
+		signoff sim runs/vcm_impedance.toml $$bench --corner $(CORNER) --samples 0 -j 1 --out build/vcm_impedance/$$bench.$(CORNER) || exit 1; \
+	done

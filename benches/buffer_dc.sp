@@ -6,7 +6,7 @@ Vsupply vdd vdd_cell 0
 Vcm cm_mid 0 dc {vdd/2}
 Vstep cm cm_mid dc 0 ac 1
 Rin cm in 10k
-Cin in 0 20p
+Cin in 0 23p
 
 * Bias the buffer as the DAC does
 Ibias vdd ib 25n
@@ -33,6 +33,7 @@ setplot const
 let output_level = 0
 let input_level = 0
 let headroom = 0
+let source_room = 0
 let smallest_headroom = 1e9
 let gain_2k_db = -1000
 foreach step 1 2 3
@@ -51,6 +52,11 @@ foreach step 1 2 3
   end
   let const.headroom = v(xd) - v(out)
   echo "xd_minus_out_$steps[$step]_v = $&const.headroom"
+
+  * Measure the room of the source at XD and of the sink at OUT
+  let const.source_room = v(vdd_cell) - v(xd)
+  echo "vdd_minus_xd_$steps[$step]_v = $&const.source_room"
+  echo "out_$steps[$step]_v = $&const.output_level"
   if const.headroom lt const.smallest_headroom
     let const.smallest_headroom = const.headroom
   end

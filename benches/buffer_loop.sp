@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Vcm cm_mid 0 dc {vdd/2}
 Vstep cm cm_mid dc 0
 Rin cm in 10k
-Cin in 0 20p
+Cin in 0 23p
 
 * Bias the buffer as the DAC does
 Ibias vdd ib 25n

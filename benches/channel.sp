@@ -2,6 +2,9 @@ ALPIQ channel from a supply ramp
 .param fcode=9 qcode=7
 .include lib/fixture.spice
 
+* VCM through the largest source impedance of the VCM pin
+.param vcm_ohms=200k
+
 .include lib/supply_ramp.spice
 Vin in_src vcm_src sin(0 15m 2k)
 
@@ -55,6 +58,7 @@ if settle_drift_mv gt 0.5 or settle_swing_pct gt 1
   quit 1
 end
 let gain_db = 20*log10(vout_pp/vin_pp)
-print gain_db vout_below_vcm_v settle_drift_mv settle_swing_pct
+let vcm_source_ohms = @rcm[resistance]
+print gain_db vout_below_vcm_v settle_drift_mv settle_swing_pct vcm_source_ohms
 .endc
 .end

@@ -53,40 +53,72 @@ Xqdac iin q3 q2 q1 q0 iout vdd_q 0 qdac
 * A VDTA stage's IBF pin is its four diode strips, beside picoamperes of gate leakage into its
 * other strips. The rest of the stage is left out, because with it every code fell to source
 * stepping (6 minutes a corner) and at ss, 0 C and 1.32 V did not finish.
-* The strip of ip/vdta_first.spice, 32 segments of 1/0.13 um
+* The diode strip of ip/vdta_first.spice, 64 segments of 2/0.13 um
 .subckt vdta_bias_strip D G S B
-XM1 D G n1 B sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM2 n1 G n2 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM3 n2 G n3 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM4 n3 G n4 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM5 n4 G n5 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM6 n5 G n6 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM7 n6 G n7 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM8 n7 G n8 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM9 n8 G n9 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM10 n9 G n10 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM11 n10 G n11 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM12 n11 G n12 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM13 n12 G n13 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM14 n13 G n14 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM15 n14 G n15 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM16 n15 G n16 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM17 n16 G n17 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM18 n17 G n18 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM19 n18 G n19 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM20 n19 G n20 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM21 n20 G n21 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM22 n21 G n22 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM23 n22 G n23 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM24 n23 G n24 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM25 n24 G n25 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM26 n25 G n26 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM27 n26 G n27 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM28 n27 G n28 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM29 n28 G n29 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM30 n29 G n30 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM31 n30 G n31 B sg13_lv_nmos w=1u l=0.13u as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XM32 n31 G S B sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1 D G n1 B sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2 n1 G n2 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM3 n2 G n3 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM4 n3 G n4 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM5 n4 G n5 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM6 n5 G n6 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM7 n6 G n7 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM8 n7 G n8 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM9 n8 G n9 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM10 n9 G n10 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM11 n10 G n11 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM12 n11 G n12 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM13 n12 G n13 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM14 n13 G n14 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM15 n14 G n15 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM16 n15 G n16 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM17 n16 G n17 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM18 n17 G n18 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM19 n18 G n19 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM20 n19 G n20 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM21 n20 G n21 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM22 n21 G n22 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM23 n22 G n23 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM24 n23 G n24 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM25 n24 G n25 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM26 n25 G n26 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM27 n26 G n27 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM28 n27 G n28 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM29 n28 G n29 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM30 n29 G n30 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM31 n30 G n31 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM32 n31 G n32 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM33 n32 G n33 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM34 n33 G n34 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM35 n34 G n35 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM36 n35 G n36 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM37 n36 G n37 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM38 n37 G n38 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM39 n38 G n39 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM40 n39 G n40 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM41 n40 G n41 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM42 n41 G n42 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM43 n42 G n43 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM44 n43 G n44 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM45 n44 G n45 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM46 n45 G n46 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM47 n46 G n47 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM48 n47 G n48 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM49 n48 G n49 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM50 n49 G n50 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM51 n50 G n51 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM52 n51 G n52 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM53 n52 G n53 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM54 n53 G n54 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM55 n54 G n55 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM56 n55 G n56 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM57 n56 G n57 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM58 n57 G n58 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM59 n58 G n59 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM60 n59 G n60 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM61 n60 G n61 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM62 n61 G n62 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM63 n62 G n63 B sg13_lv_nmos w=2u l=0.13u as=0.36p ad=0.36p ps=0.36u pd=0.36u
+XM64 n63 G S B sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends vdta_bias_strip
 .subckt vdta_bias_input IBF VSS
 Xdiode_1 IBF IBF VSS VSS vdta_bias_strip

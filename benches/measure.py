@@ -21,8 +21,9 @@ USAGE = """usage: measure.py KIND FILE...
   qsweep FILE...             the sixteen Q codes' responses in code order, or one name holding {code}
   shift REFERENCE LABEL=FILE...
                              f0 of each response and f0_shift_pct, their spread against REFERENCE's f0
-  loop [LABEL=]FILE...       pm_deg, fc_hz and dc_loop_gain_db from the double injection,
-                             the smallest margin of all files
+  loop [LABEL=]FILE...       pm_deg and fc_hz of the file with the smallest margin, and
+                             dc_loop_gain_db, the smallest DC loop gain of all files, from
+                             the double injection
   dac F_TABLE Q_TABLE        INL of the f0 DAC and of the Q DAC; a name holding {code} reads
                              one table a code
 Files are wrdata tables written with wr_singlescale and wr_vecnames. Relative names are
@@ -360,7 +361,8 @@ def measure_shift(arguments):
 
 
 def measure_loop(arguments):
-    """Figures of each labelled loop, then those of the loop with the smallest margin."""
+    """Figures of each labelled loop, the crossover and margin of the loop with the smallest
+    margin, and the smallest DC loop gain of all loops, which may come from another loop."""
     figures = []
     results = []
     for label, path in labelled(arguments):
@@ -370,7 +372,9 @@ def measure_loop(arguments):
             figures += [(f"dc_loop_gain_{label}_db", result["dc_loop_gain_db"]),
                         (f"fc_{label}_hz", result["fc_hz"]),
                         (f"pm_{label}_deg", result["pm_deg"])]
-    figures += list(min(results, key=lambda result: result["pm_deg"]).items())
+    worst = min(results, key=lambda result: result["pm_deg"])
+    figures += [("fc_hz", worst["fc_hz"]), ("pm_deg", worst["pm_deg"]),
+                ("dc_loop_gain_db", min(result["dc_loop_gain_db"] for result in results))]
     return figures
 
 

@@ -66,7 +66,8 @@ THD_GRID_MVPP = [5.0, 10.0, 15.0, 20.0, 25.0, 30.0, 40.0, 50.0, 60.0, 80.0, 100.
 DAC_ALIVE = [("v(vcm)-v(out)", 0.05, 0.4)]
 BLOCKS_ALIVE = [("v(ibf)", 0.03, 1.0)]
 WIRE = re.compile(r"^\s*X\S+\s+(\S+)\s+VSS\s+cparasitic\s+c=(\S+)\s*$", re.IGNORECASE)
-COMMON_MODE_SOURCE = re.compile(r"^\s*Rcm\s+vcm_src\s+vcm\s+(\S+)\s*$", re.IGNORECASE)
+COMMON_MODE_SOURCE = re.compile(r"^\s*Rcm\s+vcm_src\s+vcm\s+\{\s*vcm_ohms\s*\}\s*$", re.IGNORECASE)
+COMMON_MODE_OHMS = re.compile(r"^\s*\.param\s+vcm_ohms\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -258,7 +259,7 @@ def characterise(folder, header, netlist, biases, middle, buffer_bias):
         ("zp", zp), ("zn", zn), ("vp", vp), ("vn", vn), ("cint", cint), ("buffer", buffer)]}
     transcapacitance = {name: -value.imag / omega for name, value in [
         ("vp_zp", vp_zp), ("vn_zp", vn_zp), ("vp_zn", vp_zn)]}
-    if not 15e-12 < capacitance["cint"] < 25e-12:
+    if not 17e-12 < capacitance["cint"] < 29e-12:
         raise BenchError(f"the capacitor reads {capacitance['cint'] * 1e12:.4g} pF")
     wires = wire_loads()
 
@@ -297,13 +298,21 @@ def wire_loads():
     return loads
 
 
-def fixture_ohms():
-    """The source resistance of VCM in the channel benches' fixture."""
-    for number, line in enumerate(FIXTURE.read_text().splitlines(), 1):
-        match = COMMON_MODE_SOURCE.match(line)
-        if match:
-            return spice_number(match.group(1), f"{FIXTURE.name}:{number}")
-    raise BenchError(f"{FIXTURE.name}: no common-mode source resistor Rcm")
+def fixture_ohms(path=FIXTURE):
+    """The source resistance of VCM in the channel benches' fixture, its default vcm_ohms.
+
+    Rcm must take vcm_ohms, which the fixture sets once; the benches that the model is
+    compared with (tune and noise) keep that default.
+    """
+    lines = path.read_text().splitlines()
+    if not any(COMMON_MODE_SOURCE.match(line) for line in lines):
+        raise BenchError(f"{path.name}: no common-mode source resistor Rcm of {{vcm_ohms}}")
+    values = [(number, match.group(1)) for number, match in
+              ((number, COMMON_MODE_OHMS.match(line)) for number, line in enumerate(lines, 1)) if match]
+    if len(values) != 1:
+        raise BenchError(f"{path.name}: {len(values)} .param lines of vcm_ohms, not one")
+    number, value = values[0]
+    return spice_number(value, f"{path.name}:{number}")
 
 
 # Parameter file

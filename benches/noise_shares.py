@@ -13,8 +13,12 @@ GROUPS = {
     "buffer": re.compile(r"\.xbuffer\.|\.xf0dac\.xbuf"),
 }
 
-# Noise sources of one MOS device, or of one resistor
-SOURCE = re.compile(r"^onoise_total_(?P<device>.+\.nsg13_lv_[np]mos|r\..+?)_(?P<source>[a-z0-9]+)$")
+# Noise sources of one MOS device, of one resistor, or of one kit resistor
+# A kit resistor (r3_cmc) names its sources in words, such as "body thermal noise", and
+# the total that ngspice prints for the whole device does not equal their sum, so only the
+# sources count.
+SOURCE = re.compile(r"^onoise_total_(?P<device>.+\.nsg13_lv_[np]mos|r\..+?|.+\.nr[0-9]+)"
+                    r"_(?P<source>[a-z0-9]+|[a-z0-9][a-z0-9 /]*noise)$")
 DEVICE_TOTAL = re.compile(r"^onoise_total_.+\.nsg13_lv_[np]mos$")
 
 # Largest gap allowed between the total and the sum of its sources
@@ -35,7 +39,8 @@ def read_ascii_raw(path):
         words = line.split()
         if len(words) < 3:
             raise ValueError(f"{path}: garbled variable line {line!r}")
-        names.append(words[1])
+        # A kit resistor's source names hold spaces
+        names.append(" ".join(words[1:-1]))
     values = []
     for line in lines[values_at + 1:]:
         words = line.split()

@@ -2,6 +2,9 @@ ALPIQ distortion for 30 mVpp at 2 kHz
 .param fcode=9 qcode=7
 .include lib/fixture.spice
 
+* VCM through the largest source impedance of the VCM pin
+.param vcm_ohms=200k
+
 * Drive the channel
 Vdd vdd 0 {vdd}
 Vcm vcm_src 0 {vdd/2}
@@ -20,5 +23,7 @@ save vout vcm
 tran 2u 4m 0 2u
 linearize vout vcm
 wrdata thd_wave.txt vout vcm
+let vcm_source_ohms = @rcm[resistance]
+print vcm_source_ohms
 .endc
 .end

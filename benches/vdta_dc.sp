@@ -48,8 +48,8 @@ set nmos_devices = ( tail_n_casc casc_n_plus casc_n_minus ref_casc pair_n_plus_a
 set stack_drains = ( tail_mid_n fold_low_plus fold_low_minus ref_mid casc_p )
 
 * Set the three bias points
-* The damping stage is sized for the same 1.5 to 110 nA as the first stage.
-set currents = ( 1.5e-9 110e-9 15e-9 )
+* The damping stage is sized for the same 1.5 to 126.5 nA as the first stage.
+set currents = ( 1.5e-9 126.5e-9 15e-9 )
 set point_names = ( smallest largest slope )
 
 * Start the searches

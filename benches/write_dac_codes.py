@@ -71,7 +71,7 @@ lines += [
     "* other strips. The rest of the stage is left out, because with it every code fell to source",
     "* stepping (6 minutes a corner) and at ss, 0 C and 1.32 V did not finish.",
 ]
-lines += strip("vdta_bias_strip", 32, 1.0, "The strip of ip/vdta_first.spice, 32 segments of 1/0.13 um")
+lines += strip("vdta_bias_strip", 64, 2.0, "The diode strip of ip/vdta_first.spice, 64 segments of 2/0.13 um")
 lines += [
     ".subckt vdta_bias_input IBF VSS",
     *[f"Xdiode_{k} IBF IBF VSS VSS vdta_bias_strip" for k in range(1, 5)],

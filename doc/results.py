@@ -52,6 +52,7 @@ ROWS = [
     ("alpiq", "model_gain", "model's peak gain against transistors", "model"),
     ("alpiq", "model_f0_typical", "the model's 2 kHz code", "model"),
     ("alpiq", "buffer_headroom", "V(XD) - V(OUT) over bp's swing", "schematic"),
+    ("alpiq", "buffer_loop_gain", "DC loop gain over bp's swing", "schematic"),
     ("vdta_bias", "vdta_headroom", "smallest VDS - VDSsat", "schematic"),
     ("vdta_bias", "vdta_diode_bias", "smallest diode VGS", "schematic"),
     ("vdta_first", "vdta_gm", "slope factor from gm at 15 nA", "extracted"),
@@ -84,6 +85,8 @@ CHARACTERISTICS = [
      "at least 45 deg", "schematic"),
     ("Buffer headroom V(XD) - V(OUT)", "input over bp's swing", "alpiq", "buffer_dc", "xd_minus_out_v", "V", 2,
      "at least 0.1 V", "schematic"),
+    ("Buffer DC loop gain", "input over bp's swing", "alpiq", "buffer_loop", "dc_loop_gain_db", "dB", 3,
+     "at least 20 dB", "schematic"),
     ("f0 DAC INL", "all 64 codes", "alpiq", "model", "f0dac_inl_lsb", "LSB", 2, "at most 0.5 LSB", "schematic"),
     ("Q DAC INL", "all 16 codes", "alpiq", "model", "qdac_inl_lsb", "LSB", 2, "at most 0.5 LSB", "schematic"),
     ("Model against transistors, BP peak", "F = 0, 3, 9, 21, 42, 63 at Q code 7; Q codes 0, 15 at F = 9", "alpiq",
@@ -98,10 +101,10 @@ CHARACTERISTICS = [
     ("Dynamic range", "1 % THD output over the output noise", "alpiq", "model", "dr_db", "dB", 3,
      "at least 46 dB (stretch)", "model and extracted"),
     ("Capacitor", "one cint at 1 kHz", "cint", "cint_value", "capacitance_pf", "pF", 5,
-     "18 to 22 pF; 19.58 to 20.38 pF at tt", "extracted"),
+     "20.7 to 25.3 pF; 22.54 to 23.46 pF at tt", "extracted"),
     ("VDTA stage slope factor", "gm at 15 nA against IB/(2 n UT)", "vdta_first", "vdta_gm", "slope_factor", "", 4,
      "1.1 to 1.6", "extracted"),
-    ("VDTA headroom", "smallest VDS - VDSsat, 1.5 and 110 nA", "vdta_bias", "vdta_dc", "vds_margin_mv", "mV", 3,
+    ("VDTA headroom", "smallest VDS - VDSsat, 1.5 and 126.5 nA", "vdta_bias", "vdta_dc", "vds_margin_mv", "mV", 3,
      "at least 0 mV", "schematic"),
     ("VDTA diode bias", "smallest diode VGS at 1.5 nA", "vdta_bias", "vdta_dc", "diode_vgs_ut", "UT", 3,
      "at least 5 UT", "schematic"),
@@ -117,9 +120,7 @@ STATISTICS = [
 
 # Pending rows whose reasons begin with a figure of the run: key, configuration, row, view
 PENDING_ROWS = [
-    ("psrr_stretch", "alpiq", "psrr", "extracted core"),
     ("dynamic_range_stretch", "alpiq", "dynamic_range", "model"),
-    ("alpiq:spec:buffer_headroom", "alpiq", "buffer_headroom", "schematic"),
 ]
 
 

@@ -27,9 +27,9 @@ XWibf1 ibf1 VSS cparasitic c=6f
 XWibf2 ibf2 VSS cparasitic c=15f
 XWifq  ifq  VSS cparasitic c=5f
 XWibs2 ibs2 VSS cparasitic c=34f
-XWibuf ibuf VSS cparasitic c=32f
+XWibuf ibuf VSS cparasitic c=34f
 XWlp   lp   VSS cparasitic c=11f
-XWbp   bp   VSS cparasitic c=30f
+XWbp   bp   VSS cparasitic c=32f
 XWvcm  VCM  VSS cparasitic c=40f
 XWvin  VIN  VSS cparasitic c=15f
 XWiref IREF VSS cparasitic c=5f

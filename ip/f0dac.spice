@@ -33,10 +33,11 @@ XDIV11 div10 IREF div11 VSS sg13_lv_nmos w=1.5u l=10u m=3 as=0.51p ad=0.51p ps=3
 XDIV12 div11 IREF VSS VSS sg13_lv_nmos w=1.5u l=10u m=3 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * Unit bias diode
-* Iu is IREF x 3/4 divided by the m of this pair. The 23 gives 1.69 nA at tt, which puts
-* the 2 kHz code near 1.98 kHz with the measured slope factor. Retune by this count (4 % a step).
-XUNIT_DIODE_TOP unit_diode_stack pbias VDD VDD sg13_lv_pmos w=1u l=10u m=23 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sets the unit current
-XUNIT_DIODE_BOTTOM pbias pbias unit_diode_stack VDD sg13_lv_pmos w=1u l=10u m=23 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Iu is IREF x 3/4 divided by the m of this pair. The 20 gives 1.94 nA at tt, 23/20 of the unit
+* of 23 stacks that suited 20 pF, so the 2 kHz code stays near 2 kHz on 23 pF. Retune by this
+* count (5 % a step).
+XUNIT_DIODE_TOP unit_diode_stack pbias VDD VDD sg13_lv_pmos w=1u l=10u m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sets the unit current
+XUNIT_DIODE_BOTTOM pbias pbias unit_diode_stack VDD sg13_lv_pmos w=1u l=10u m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Buffer bias branch
 XBUFN1 buf_bias IREF bufn1 VSS sg13_lv_nmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; one stack, 12.5 nA

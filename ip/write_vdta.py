@@ -8,13 +8,14 @@ from devices import mos, strip
 
 # Strips of series NMOS segments: name, segments, width in um, reason
 STRIPS = [
-    ("nstrip32", 32, 1.0, "IB/4, the unit of every NMOS mirror"),
+    ("nstrip64", 64, 2.0, "IB/4, the unit of every NMOS mirror on IBF"),
+    ("nstrip32_wide", 32, 2.0, "IB/2, half the unit's length at its width, for the reference copy"),
     ("nstrip24", 24, 0.5, "NMOS cascode diode"),
 ]
 
 
-def strips(name, d, g, s, count, note="", strip_name="nstrip32"):
-    """Repeated strips, so that every mirror is made of equal units."""
+def strips(name, d, g, s, count, note="", strip_name="nstrip64"):
+    """Repeated strips, so that every mirror is made of units of one width."""
     lines = []
     for k in range(1, count + 1):
         label = f"{name}_{k}" if count > 1 else name
@@ -28,10 +29,11 @@ L.append("* VDTA stage")
 L.append("* Written by ip/write_vdta.py; change the script, not this file")
 L.append("")
 L.append("* NMOS strips")
-L.append("* Each NMOS mirror is made of equal strips of 0.13 um segments in series. Their short-channel")
+L.append("* Each NMOS mirror is made of strips of 0.13 um segments in series. Their short-channel")
 L.append("* threshold is about 0.2 V above a long device's, so the nanoampere diodes stay above 5 UT at")
-L.append("* ff_hot. Strips of unequal width do not mirror by their width ratio (a 3 um strip copies 0.65")
-L.append("* of a 4 um one at tt), so a mirror repeats the 1 um strip.")
+L.append("* ff_hot. Strips of unequal width do not mirror by their width ratio (a 1 um strip of 32")
+L.append("* copies 0.72 to 0.89 of a 2 um strip of 64 over the corners), so every strip on IBF is 2 um")
+L.append("* wide. Strips of one width mirror by their segment count within 0.7 %.")
 for item in STRIPS:
     L += strip(*item)
     L.append("")
@@ -45,7 +47,7 @@ L.append("* PMOS reference")
 L.append("* Only the PMOS side copies this branch, so its noise reaches the outputs uncancelled.")
 L.append("* It runs at 2 IB to keep that share small.")
 L.append(mos("ref_casc", "bias_p", "casc_n", "ref_mid", "VSS", "nmos", 16, 0.13, 1, "holds the copy at the tail's VDS"))
-L += strips("ref", "ref_mid", "IBF", "VSS", 8, "2 IB into the PMOS diode")
+L += strips("ref", "ref_mid", "IBF", "VSS", 4, "2 IB into the PMOS diode", "nstrip32_wide")
 L.append(mos("diode_p", "bias_p", "bias_p", "VDD", "VDD", "pmos", 3.2, 10, 1, "eight 0.4/10 fingers, narrow for 5 UT at ff_hot", fingers=8))
 L.append("")
 L.append("* Cascode bias")
@@ -77,7 +79,8 @@ for side, output in [("plus", "ZP"), ("minus", "ZN")]:
     L.append(mos(f"fold_p_{side}", f"fold_high_{side}", "bias_p", "VDD", "VDD", "pmos", 1.2, 10, 1, "0.75 IB", fingers=3))
     L.append(mos(f"casc_p_{side}", output, "casc_p", f"fold_high_{side}", "VDD", "pmos", 10, 1))
     L.append(mos(f"casc_n_{side}", output, "casc_n", f"fold_low_{side}", "VSS", "nmos", 2, 0.13))
-    L += strips(f"fold_n_{side}", f"fold_low_{side}", "IBF", "VSS", 3, "0.75 IB")
+    L += strips(f"fold_n_{side}_half", f"fold_low_{side}", "IBF", "VSS", 1, "0.75 IB as IB/2 and IB/4", "nstrip32_wide")
+    L += strips(f"fold_n_{side}_quarter", f"fold_low_{side}", "IBF", "VSS", 1)
     L.append("")
 L.append(".ends vdta_first")
 # Write beside this script, or into the folder given

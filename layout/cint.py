@@ -17,11 +17,11 @@ LAYERS = {
 LABELS = {"Metal1": (8, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
 
 # Sizes in nm on the 5 nm grid
-# The unit is sized so that the MIM and the wiring together make 20.00 pF at tt.
-UNIT = 28755
+# The unit is sized so that the MIM and the wiring together make 23.00 pF at tt.
+UNIT = 24650
 GAP = 2000
 PITCH = UNIT + GAP
-COLUMNS = ROWS = 4
+COLUMNS = ROWS = 5
 VMIM_SIZE = 420
 VMIM_SPACE = 840
 VMIM_PITCH = VMIM_SIZE + VMIM_SPACE

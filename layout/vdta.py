@@ -3,7 +3,8 @@
 """Draw the first VDTA stage, vdta_first, and write build/gds/vdta_first.gds.
 
 The floorplan is six device rows with routing channels between them, from the bottom up:
-  1. NMOS mirror on IBF: 23 strips of 32 series segments under one comb of gates
+  1. NMOS mirror on IBF: 28 columns of 32 series segments under one comb of gates, each strip
+     of 64 segments drawn as two columns joined at their tops
   2. NMOS row on casc_n: the cascode diode strip and the four cascodes
   3. NMOS input pair, A B B A with a dummy at each end
   4. PMOS input pair, A B B A with dummies, in a well of its own tied to tail_p
@@ -251,11 +252,14 @@ class Stage:
 # Slot orders about each row's centre slot 0
 # Every net's slots have their centroid at the centre, and the plus and minus folds are
 # mirror images, so a linear gradient along the row moves no ratio and no output offset.
-IBF_MIRROR = {0: "casc_p", -5: "fold_low_plus", 1: "fold_low_plus", 4: "fold_low_plus",
-              -4: "fold_low_minus", -1: "fold_low_minus", 5: "fold_low_minus"}
-IBF_MIRROR |= {side * slot: net for side in (-1, 1) for slot, net in
-               ((2, "IBF"), (8, "IBF"), (3, "tail_mid_n"), (9, "tail_mid_n"),
-                (6, "ref_mid"), (7, "ref_mid"), (10, "ref_mid"), (11, "ref_mid"))}
+# Row 1's units from left to right: (net, columns). Each column is 2 um by 32 segments, and a
+# strip of 64 is two columns joined at their tops, its drain at the foot of the outer one. A
+# fold's IB/2 column (at 1.5 columns from the centre) weighs four times each column of its
+# IB/4 strip (at -3.5 and -2.5), so its centroid is at the centre too.
+IBF_MIRROR = [("ref_mid", 1), ("IBF", 2), ("tail_mid_n", 2), ("ref_mid", 1), ("tail_mid_n", 2), ("IBF", 2),
+              ("fold_low_plus", 2), ("fold_low_minus", 1), ("casc_p", 2), ("fold_low_plus", 1),
+              ("fold_low_minus", 2), ("IBF", 2), ("tail_mid_n", 2), ("ref_mid", 1), ("tail_mid_n", 2),
+              ("IBF", 2), ("ref_mid", 1)]
 BIAS_MIRROR = {0: "casc_n", -5: "fold_high_plus", 1: "fold_high_plus", 4: "fold_high_plus",
                -4: "fold_high_minus", -1: "fold_high_minus", 5: "fold_high_minus"}
 BIAS_MIRROR |= {side * slot: net for side in (-1, 1) for slot, net in
@@ -308,18 +312,32 @@ def comb(stage, left, right, gates, net, bars=("left", "right")):
 
 def ibf_mirror(stage, y):
     """Row 1: the NMOS strips on IBF. Returns the row's top."""
-    # Strips stand 1.6 um apart, so that a stub from the row above passes between two drain stubs.
-    width, pitch, count = 1000, 1600, 23
+    # Columns stand 0.4 um apart, and every stub runs over a column rather than between two.
+    width, pitch = 2000, 2400
+    count = sum(columns for _, columns in IBF_MIRROR)
     first = -((count - 1) * pitch + width) // 2
     last = first + (count - 1) * pitch + width
-    for slot in range(-(count // 2), count // 2 + 1):
-        x = first + (slot + count // 2) * pitch
-        rows, gates, active = stage.island(x, y, width, strip_items(32))
-        stage.stripe(x, x + width, rows[0], "VSS")
-        stage.stripe(x, x + width, rows[1], IBF_MIRROR[slot])
-        stage.stub(IBF_MIRROR[slot], "1", rows[1], x + WIRE // 2, x + width - WIRE // 2)
-    # The sources join the tie strip below
-    stage.add("Metal1", box(first, y - TIE_GAP - STRIP, last, rows[0] + STRIPE // 2), "VSS")
+    column = 0
+    for index, (net, columns) in enumerate(IBF_MIRROR):
+        xs = [first + (column + k) * pitch for k in range(columns)]
+        column += columns
+        for x in xs:
+            rows, gates, active = stage.island(x, y, width, strip_items(32))
+        if columns == 1:
+            # One column of IB/2: source at its foot, drain at its top
+            x = xs[0]
+            stage.stripe(x, x + width, rows[0], "VSS")
+            stage.add("Metal1", box(x, y - TIE_GAP - STRIP, x + width, rows[0] + STRIPE // 2), "VSS")
+            stage.stripe(x, x + width, rows[1], net)
+            stage.stub(net, "1", rows[1], x + WIRE // 2, x + width - WIRE // 2)
+            continue
+        # Two columns of IB/4 in series: joined at their tops, drain at the outer foot
+        outer, inner = (xs[0], xs[1]) if (first + last) // 2 > xs[0] else (xs[1], xs[0])
+        stage.stripe(xs[0], xs[1] + width, rows[1], f"{net}_link_{index}")
+        stage.stripe(inner, inner + width, rows[0], "VSS")
+        stage.add("Metal1", box(inner, y - TIE_GAP - STRIP, inner + width, rows[0] + STRIPE // 2), "VSS")
+        stage.stripe(outer, outer + width, rows[0], net)
+        stage.stub(net, "1", rows[0], outer + WIRE // 2, outer + width - WIRE // 2)
     for x, y_pad in comb(stage, first - GATE_REACH, last + GATE_REACH, gates, "IBF"):
         stage.stub("IBF", "1", y_pad, x)
     return active.top

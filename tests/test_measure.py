@@ -258,6 +258,33 @@ def test_loop_steps_report_the_smallest_margin(loop, order):
     assert figures["fc_hz"] == pytest.approx(fc_slow, rel=1e-3)
 
 
+def write_two_pole(path, gain, p2, p1=100.0):
+    """Injections of the loop gain gain/((1 + s/p1)(1 + s/p2)): i_voltage = v_current = 0, v_voltage + i_current = 1/(1 + T)."""
+    frequency = numpy.geomspace(1, 1e8, 321)
+    loop_gain = gain / ((1 + 1j * frequency / p1) * (1 + 1j * frequency / p2))
+    zero = numpy.zeros_like(loop_gain)
+    write_table(path, {"frequency": frequency, "v_voltage": 1 / (1 + loop_gain), "i_voltage": zero,
+                       "v_current": zero, "i_current": zero})
+
+
+@pytest.mark.parametrize("order", [("high", "low"), ("low", "high")], ids=["lowest_gain_last", "lowest_gain_first"])
+def test_loop_steps_report_the_smallest_dc_gain(tmp_path, order):
+    # The step with 60 dB has the smaller margin, the step with 40 dB the smaller DC gain
+    write_two_pole(tmp_path / "high.txt", 1000.0, 30e3)
+    write_two_pole(tmp_path / "low.txt", 100.0, 100e3)
+    code, figures, error = run_script(tmp_path, "loop", *(f"{label}={label}.txt" for label in order))
+    assert code == 0, error
+    figures = single(figures)
+    dc_high, fc_high, pm_high = two_pole(30e3, gain=1000.0)
+    dc_low, _, pm_low = two_pole(100e3, gain=100.0)
+    assert pm_high < pm_low and dc_low < dc_high
+    assert figures["dc_loop_gain_high_db"] == pytest.approx(dc_high, abs=0.01)
+    assert figures["dc_loop_gain_low_db"] == pytest.approx(dc_low, abs=0.01)
+    assert figures["dc_loop_gain_db"] == pytest.approx(dc_low, abs=0.01)
+    assert figures["pm_deg"] == pytest.approx(pm_high, abs=0.05)
+    assert figures["fc_hz"] == pytest.approx(fc_high, rel=1e-3)
+
+
 def test_flipped_loop_fails(loop):
     code, figures, error = run_script(loop, "loop", "two_pole_flipped.txt")
     assert code != 0 and not figures

@@ -54,6 +54,24 @@ def test_unreadable_spice_value_fails(text):
         model.spice_number(text, "a test")
 
 
+def test_fixture_gives_its_default_common_mode_resistance():
+    assert model.fixture_ohms() == pytest.approx(10e3)
+
+
+@pytest.mark.parametrize("text", [
+    "Rcm vcm_src vcm 10k\n",
+    ".param vcm_ohms=10k\nRcm vcm_src vcm 10k\n",
+    "Rcm vcm_src vcm {vcm_ohms}\n",
+    ".param vcm_ohms=10k\n.param vcm_ohms=300k\nRcm vcm_src vcm {vcm_ohms}\n",
+    ".param vcm_ohms=ten\nRcm vcm_src vcm {vcm_ohms}\n",
+])
+def test_fixture_without_one_common_mode_default_fails(tmp_path, text):
+    path = tmp_path / "fixture.spice"
+    path.write_text(text)
+    with pytest.raises(model.BenchError):
+        model.fixture_ohms(path)
+
+
 def icarus():
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not on the path")

@@ -69,6 +69,21 @@ def test_sources_add_in_power_and_device_totals_are_skipped(tmp_path):
     assert percent["buffer"] == pytest.approx(50.0)
 
 
+def test_kit_resistor_sources_count_and_its_device_total_is_skipped(tmp_path):
+    resistor = "n.xdut.xbuffer.xsource_r.nr1"
+    entries = [(FOLD + "_idid", 3e-6), (resistor + "_body thermal noise", 3e-6), (resistor + "_body 1/f noise", 2e-6),
+               (resistor + "_end 1 resistance thermal noise", 2e-6)]
+    text = raw_text(entries)
+    text = text.replace("Values:", f"\t99\tv(onoise_total_{resistor})\tvoltage\nValues:") + "\t9.9e-5\n"
+    pairs = noise_shares.read_ascii_raw(write(tmp_path, text))
+    assert ("onoise_total_" + resistor + "_body 1/f noise") in [name.removeprefix("v(").removesuffix(")")
+                                                                  for name, _ in pairs]
+    total, percent = noise_shares.shares(pairs)
+    assert total == pytest.approx(math.sqrt(26) * 1e-6)
+    assert percent["buffer"] == pytest.approx(1700 / 26)
+    assert percent["fold"] == pytest.approx(900 / 26)
+
+
 def test_total_that_disagrees_fails(tmp_path):
     entries = [(FOLD + "_idid", 3e-6), (BUFFER + "_idid", 4e-6)]
     pairs = noise_shares.read_ascii_raw(write(tmp_path, raw_text(entries, total=10e-6)))

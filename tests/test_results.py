@@ -106,6 +106,7 @@ def test_pending_figure_comes_from_the_run(tmp_path, monkeypatch):
     pending.write_text("psrr_stretch   stretch row psrr, which gates nothing: 1 dB at tt against 40; the buffer\n"
                        "alpiq:spec:other   reason kept as it is\n")
     monkeypatch.setattr(results, "PENDING", pending)
+    monkeypatch.setattr(results, "PENDING_ROWS", [("psrr_stretch", "alpiq", "psrr", "extracted core")])
     lines = results.pending_lines(ROWS, {"alpiq": {"psrr": {"tt": 56.4, "ss_hot": 36.6, "ss_cold": 39.7}}})
     assert lines[0].split(maxsplit=1)[1] == ("stretch row psrr, which gates nothing: 36.6 dB at ss_hot against 40 dB "
                                              "(extracted core); the buffer")

@@ -65,6 +65,27 @@ def test_missing_fundamental_fails():
         thd.thd_percent(time, value)
 
 
+def test_settled_tone_passes():
+    time, value = waveform({1: 15e-3, 3: 0.15e-3})
+    change_pct, drift = thd.check_settled(time, value)
+    assert change_pct < 0.01 and drift < 1e-6
+
+
+@pytest.mark.parametrize("envelope, level", [(0.1, 0.0), (0.0, 2e-3)])
+def test_ringing_or_drifting_tone_fails_the_settle_check(envelope, level):
+    time, value = waveform({1: 15e-3})
+    value = value + envelope * 15e-3 * numpy.exp(-time / 1.3e-3) * numpy.sin(2 * numpy.pi * 2001 * time)
+    value = value + level * numpy.exp(-time / 1.3e-3) * 20
+    with pytest.raises(ValueError, match="not settled"):
+        thd.check_settled(time, value)
+
+
+def test_settle_check_of_a_short_waveform_fails():
+    time, value = waveform({1: 15e-3}, duration=1.5e-3)
+    with pytest.raises(ValueError):
+        thd.check_settled(time, value)
+
+
 def write_wave(folder, time, value, reference=0.55):
     numpy.savetxt(folder / "thd_wave.txt", numpy.column_stack([time, value, numpy.full_like(time, reference)]))
 
@@ -129,3 +150,11 @@ def test_script_fails_without_the_common_mode_column(tmp_path):
     numpy.savetxt(tmp_path / "thd_wave.txt", numpy.column_stack([time, value]))
     result = run_script(tmp_path)
     assert result.returncode != 0 and "thd_pct" not in result.stdout
+
+
+def test_script_fails_on_a_tone_that_has_not_settled(tmp_path):
+    time, value = waveform({1: 15e-3, 3: 0.15e-3})
+    value = value + 5e-3 * numpy.exp(-time / 1.3e-3) * numpy.sin(2 * numpy.pi * 2001 * time)
+    write_wave(tmp_path, time, value)
+    result = run_script(tmp_path)
+    assert result.returncode != 0 and "not settled" in result.stderr and "thd_pct" not in result.stdout

@@ -4,7 +4,9 @@
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 
 * Common mode through its source impedance
-Rcm vcm_src vcm 10k
+* The last .param of a name wins, so a deck sets another value after this file's include.
+.param vcm_ohms=10k
+Rcm vcm_src vcm {vcm_ohms}
 
 * Output impedance of the reference current source
 Rref vdd iref 1G

@@ -42,17 +42,21 @@ Every figure below comes from one `make crossings` run on the netlists of this c
 
 ## Output buffer (buffer_dc, buffer_loop)
 
+The folded follower's figures come from `signoff sim runs/crossings.toml buffer_dc` and `buffer_loop`, one bench at one corner at a time, on the schematic of the rebuilt buffer, not from the `make crossings` run of the other tables.
+
 | Figure | ff_hot_low_supply | ss_cold_high_supply | ss_cold_fast_passives | ff_hot_slow_passives |
 |---|---|---|---|---|
-| V(XD) - V(OUT) at VCM - 0.12 V (V) | 0.391 | 0.596 | 0.740 | 0.263 |
-| V(XD) - V(OUT) at VCM (V) | 0.262 | 0.482 | 0.593 | 0.155 |
-| V(XD) - V(OUT) at VCM + 0.12 V (V), at least 0.1 | 0.155 | 0.374 | 0.480 | **0.055** |
-| OUT at VCM (V) | 0.419 | 0.417 | 0.311 | 0.523 |
-| Gain at 2 kHz (dB) | -1.156 | -1.031 | -1.075 | -1.144 |
-| Supply current (nA) | 152.8 | 155.2 | 152.4 | 154.8 |
-| Phase margin, worst step (deg), at least 45 | 62.1 | 63.7 | 65.7 | 64.5 |
-| Loop gain at DC, VCM - 0.12 V step (dB) | 37.8 | 45.6 | **3.8** | 49.6 |
-| Crossover, worst step (kHz) | 48.7 | 54.3 | 62.5 | 41.0 |
+| V(XD) - V(OUT) at VCM - 0.12 V (V) | 0.490 | 0.561 | 0.413 | 0.638 |
+| V(XD) - V(OUT) at VCM (V) | 0.381 | 0.453 | 0.305 | 0.528 |
+| V(XD) - V(OUT) at VCM + 0.12 V (V), at least 0.1 | 0.272 | 0.344 | 0.197 | 0.419 |
+| VDD - V(XD), smallest step (V) | 0.286 | 0.434 | 0.459 | 0.259 |
+| OUT at VCM - 0.12 V (V) | 0.304 | 0.325 | 0.208 | 0.423 |
+| OUT at VCM (V) | 0.411 | 0.432 | 0.315 | 0.531 |
+| Gain at 2 kHz (dB) | -0.977 | -0.923 | -0.985 | -0.911 |
+| Supply current (nA) | 147.0 | 114.6 | 154.0 | 114.0 |
+| Phase margin, worst step (deg), at least 45 | 71.7 | 62.7 | 60.2 | 75.0 |
+| Loop gain at DC, smallest step (dB), at least 20 | 46.4 | 70.3 | 69.8 | 37.6 |
+| Crossover, worst step (kHz) | 56.5 | 57.2 | 93.4 | 32.1 |
 
 ## VDTA bias (vdta_dc, schematic)
 
@@ -67,4 +71,4 @@ Every figure below comes from one `make crossings` run on the netlists of this c
 
 - **vdta_dc at ss_cold_high_supply** found no operating point: source stepping and the transient start both failed. Its node sets come from the ss_hot solution, which carries the locked corners but not this one. The channel itself converges there (bp and tune above), so this is the block bench's start, not the circuit.
 - **dac_codes at ss_cold_high_supply** failed in the first run: at several codes the start from the last code's solution failed and the bench fell back to the steps from 27 C, as it should, but the note that said so carried ngspice's error lines, and signoff fails a command that prints them. The note now names the failed run's log instead, and the second run gave the figures above.
-- **buffer_dc at ff_hot_slow_passives** leaves 0.055 V of headroom at the top of bp's swing, as at the locked ff_hot, and **buffer_loop at ss_cold_fast_passives** has 3.8 dB of loop gain at the bottom of it; `doc/design_notes.md` gives the three attempts at the buffer.
+- **buffer_dc at ff_hot_slow_passives** left 0.055 V of headroom at the top of bp's swing, and **buffer_loop at ss_cold_fast_passives** 3.8 dB of loop gain at the bottom of it, with the follower that set XD from VSS; the folded follower above meets both.

@@ -1,6 +1,6 @@
 # ALPIQ datasheet
 
-ALPIQ is one channel of a band-pass filter bank for a hearing-aid or acoustic-sensing chip on IHP SG13G2. It is a second-order band-pass biquad of two voltage differencing transconductance amplifiers (VDTAs) and two grounded 20 pF MIM capacitors, biased from nanoampere current DACs. You tune its centre frequency with a 6-bit code and its Q with a 4-bit code, and a change of Q leaves f0 in place. It draws about 0.6 uA from 1.2 V.
+ALPIQ is one channel of a band-pass filter bank for a hearing-aid or acoustic-sensing chip on IHP SG13G2. It is a second-order band-pass biquad of two voltage differencing transconductance amplifiers (VDTAs) and two grounded 23 pF MIM capacitors, biased from nanoampere current DACs. You tune its centre frequency with a 6-bit code and its Q with a 4-bit code, and a change of Q leaves f0 in place. It draws about 0.67 uA from 1.2 V.
 
 This guide is for you if you place one channel on a chip: what to connect, how the codes set f0 and Q, what the channel does over the corners, and how to simulate it in a chip-level simulation with its real-number model.
 
@@ -23,11 +23,24 @@ The circuit is the VDTA band-pass biquad of "Electronically Tunable Resistorless
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V; the channel is specified from 0 to 70 C |
 | VIN | analog input, gate only | the signal, DC at VCM, 30 mVpp nominal |
-| VCM | reference input | VDD/2 from the chip's reference, free of supply ripple |
+| VCM | reference input | VDD/2 from the chip's reference, free of supply ripple, with a source impedance of at most 200 kohm (below) |
 | IREF | current input, sunk | 50 nA from a source of high output impedance |
 | F5 to F0 | static digital | the f0 code, VSS or VDD |
 | Q3 to Q0 | static digital | the Q code, VSS or VDD |
 | VOUT | analog output | the next stage, up to 2 pF; DC about 0.19 V below VCM at tt |
+
+VCM is VDTA1's VP and the damping stage's reference, and it takes the signal currents of the unused outputs (ZN of both VDTAs, XP of VDTA2), about 5 nA at Q code 7 and 12 nA at Q code 0 for 30 mVpp in at tt. Through the reference's source impedance they move VCM with the signal, which lowers f0 and the Q at code 0 and spreads f0 over the Q codes. The spread binds first among the specification's rows: drive VCM through at most 200 kohm. At 250 kohm the spread over Q codes 0, 7 and 15 alone reaches 5.2 % at tt and 5.5 % at ff_cold against the row's 5 %.
+
+| VCM source impedance | f0, Q code 7, tt | Q at code 0, lowest | f0 spread over Q codes 0, 7, 15, largest | THD, Q code 7, tt / ss_cold / ff_hot | VCM's ripple, Q code 7 / 0, tt |
+|---|---|---|---|---|---|
+| 10 kohm (the benches' fixture) | 2001.6 Hz | 8.05 (ss_cold) | 0.72 % (ss_cold) | 0.651 / 0.787 / 0.513 % | 0.05 / 0.13 mV |
+| 100 kohm | 1957.6 Hz | 6.79 (ss_cold) | 2.40 % (ff_cold) | 0.620 / 0.746 / 0.489 % | 0.51 / 1.25 mV |
+| 200 kohm | 1911.9 Hz | 5.80 (ss_cold) | 4.50 % (ff_cold) | 0.588 / 0.705 / 0.464 % | 0.99 / 2.44 mV |
+| 250 kohm | 1890.3 Hz | 5.41 (ss_cold) | 5.53 % (ff_cold) | | |
+| 300 kohm | 1869.3 Hz | 5.08 (ss_cold) | 6.50 % (ff_cold) | 0.559 / 0.667 / 0.442 % | 1.44 / 3.56 mV |
+| 1 Mohm | 1634.1 Hz | 2.84 (ss_cold) | 16.6 % (ff_cold) | | |
+
+These come from `make vcm-impedance` (`signoff sim runs/vcm_impedance.toml`, benches vcm_response, vcm_distortion and vcm_qsweep) on the sources of this datasheet, with the extracted VDTA stage and capacitor and the schematic DACs and buffer: the AC at all five corners from 10 kohm to 3 Mohm, the distortion transients at tt, ss_cold and ff_hot from 10 to 300 kohm (Q code 0 for 10 ms, each checked for settling), and the sixteen-code Q sweep at 200 kohm at tt, whose spread of 4.23 % equals that of the three codes. From 10 to 200 kohm THD falls and the gain of the fundamental at Q code 7 falls by 0.07 to 0.12 dB. The channel and THD benches drive VCM through 200 kohm, where they give -1.34 dB and 0.588 % at tt and -1.47 dB and 0.705 % at ss_cold; the table of characteristics below comes from the 10 kohm of the run that it names. The project's own Q-law row (at most 10 %) does not hold at 200 kohm: Q at code 0 departs from 8/(code+1) by 24 % at tt (the sixteen-code sweep), and the row needs about 70 kohm or less (interpolated from Q codes 0 and 7 of the AC at ss_cold, not run).
 
 ## Codes
 
@@ -41,11 +54,11 @@ Each stage's gm is IB/(2 n UT) in weak inversion, and the f0 DAC gives each inte
     f0 = (F + 1) Iu / (4 pi n UT C)  = (F + 1) x about 200 Hz at tt
     Q  = 8/(Q + 1)
 
-with Iu = 1.69 nA from IREF = 50 nA, n = 1.28 and C = 20 pF at tt. F = 9 is the 2 kHz code and code 0 keeps one unit on, so the channel is never off. Q code 0 gives Q = 8, code 7 gives Q = 1 and code 15 gives Q = 0.5; the Q DAC copies the same current, so Q does not depend on F or on the corner to first order. The peak gain at bp equals Q, and VOUT follows bp through the buffer's gain of about 0.88 (-1.1 dB).
+with Iu = 1.94 nA from IREF = 50 nA (the model bench's DAC sweep at tt, schematic DACs), n = 1.28 and C = 23 pF at tt. F = 9 is the 2 kHz code and code 0 keeps one unit on, so the channel is never off. Q code 0 gives Q = 8, code 7 gives Q = 1 and code 15 gives Q = 0.5; the Q DAC copies the same current, so Q does not depend on F or on the corner to first order. The peak gain at bp equals Q, and VOUT follows bp through the buffer's gain of about 0.88 (-1.1 dB).
 
 f0 follows 1/(n UT C) over the corners: it is lowest at ss_hot and highest at ff_cold for a given code. The channel is untrimmed.
 
-The damping stage is sized for 1.5 to 110 nA. Codes with (F+1)(Q+1) below 8 or above 512 take it outside that range, where its headroom is not guaranteed at the corners. Every Q code is inside at the 2 kHz code, and Q code 7 is inside at every f0 code.
+The damping stage is sized for 1.5 to 126.5 nA. Codes with (F+1)(Q+1) below 7 or above 512 take it outside that range, where its headroom is not guaranteed at the corners. Every Q code is inside at the 2 kHz code, and Q code 7 is inside at every f0 code.
 
 ## Electrical characteristics
 
@@ -97,6 +110,13 @@ The channel needs no start-up circuit: it starts from the supply ramp with every
 
 These come from `make settling` (`signoff sim runs/settling.toml settling`) at tt and ss_cold, on the extracted VDTA stage and capacitor with the schematic DACs and buffer, at the 2 kHz code. The channel bench itself measures from 4 ms on, at Q code 7.
 
+## f0 under mismatch
+
+The f0_sigma row judges 30 fixed-seed mismatch samples, which leave a wide interval on the true spread. `make mismatch JOBS=8` runs 200 samples of the same bench, outside CI, and gives the spread with its two-sided 95 % confidence interval from the chi-square distribution.
+
+<!-- mismatch: written by doc/mismatch.py -->
+<!-- mismatch: end -->
+
 ## Curves
 
 Each plot is drawn by `doc/plots.py` from the bench outputs of the same CI run. `make plots` redraws all five from the last `make signoff`.
@@ -117,9 +137,9 @@ The VDTA stage and the capacitor are drawn by `layout/vdta.py` and `layout/cint.
 
 | Cell | Size | Area | Copies | Area in the channel |
 |---|---|---|---|---|
-| `vdta_first` | 71.6 x 70.28 um | 5032 um^2 | 3 | 15096 um^2 |
-| `cint` | 129.22 x 129.22 um | 16698 um^2 | 2 | 33396 um^2 |
-| Drawn core | | | | 48492 um^2 (0.048 mm^2) before placement |
+| `vdta_first` | 83.0 x 70.28 um | 5833 um^2 | 3 | 17500 um^2 |
+| `cint` | 139.45 x 139.45 um | 19446 um^2 | 2 | 38893 um^2 |
+| Drawn core | | | | 56392 um^2 (0.056 mm^2) before placement |
 
 The f0 DAC, the Q DAC and the output buffer are not drawn yet; their figures come from the schematic with the estimated wire loads of the ALPIQ floor plan (`doc/floorplan.md`), which also places the drawn cells.
 
@@ -129,7 +149,7 @@ The f0 DAC, the Q DAC and the output buffer are not drawn yet; their figures com
 
 ## Real-number model
 
-`model/alpiq_channel.sv` is a timed real-number SystemVerilog model of the channel for chip simulations. It integrates the two node equations of the biquad in fixed steps (parameter `STEP_NS`, in ns; 500 steps a period of f0 keep f0 within 0.2 %). Each stage's current is IB tanh(v/(2 n UT)), clipped at the fold limit, less its output conductance, plus the stage's transcapacitances from its inputs to its outputs, which lower the loop's damping by a fixed share of gm and so show most at high Q. The unused outputs of the stages drive the VCM net, and their current moves the common mode that the stages see through the net's source resistance, the parameter `VCM_OHMS` (in ohm, 0 by default; the benches feed VCM through 10 kohm, and the model bench sets that). The damping stage's bias follows the Q DAC's ratio at the Q code and its change with the DAC's input current over the f0 codes. VOUT follows a cubic fit of the buffer's DC curve about VCM (level, gain, square and cube terms), not a gain and a level. Its ports are the channel's: `VIN`, `VCM`, `IREF`, `VDD`, `VSS` and `VOUT` as `real`, `F[5:0]` and `Q[3:0]` as buses. Outside 1.08 to 1.32 V, at a code with an unknown (x or z) bit or one that its parameter file does not hold, or without IREF, it holds its nodes and VOUT at VSS and reports the cause with `$warning`, once each time it arises.
+`model/alpiq_channel.sv` is a timed real-number SystemVerilog model of the channel for chip simulations. It integrates the two node equations of the biquad in fixed steps (parameter `STEP_NS`, in ns; 500 steps a period of f0 keep f0 within 0.2 %). Each stage's current is IB tanh(v/(2 n UT)), clipped at the fold limit, less its output conductance, plus the stage's transcapacitances from its inputs to its outputs, which lower the loop's damping by a fixed share of gm and so show most at high Q. The unused outputs of the stages drive the VCM net, and their current moves the common mode that the stages see through the net's source resistance, the parameter `VCM_OHMS` (in ohm, 0 by default; the model bench sets the 10 kohm of the benches' fixture, which the transistors it is compared with see too, while the channel and THD benches feed VCM through 200 kohm). The damping stage's bias follows the Q DAC's ratio at the Q code and its change with the DAC's input current over the f0 codes. VOUT follows a cubic fit of the buffer's DC curve about VCM (level, gain, square and cube terms), not a gain and a level. Its ports are the channel's: `VIN`, `VCM`, `IREF`, `VDD`, `VSS` and `VOUT` as `real`, `F[5:0]` and `Q[3:0]` as buses. Outside 1.08 to 1.32 V, at a code with an unknown (x or z) bit or one that its parameter file does not hold, or without IREF, it holds its nodes and VOUT at VSS and reports the cause with `$warning`, once each time it arises.
 
 The model leaves out:
 

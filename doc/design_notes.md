@@ -22,17 +22,17 @@ These notes keep each failure met while the channel was designed, with its cause
 
 **PSRR at ss_hot.** The channel gives 36.6 dB at 100 Hz at ss_hot (extracted core) against the stretch 40 dB. Feeding the supply ripple to one block at a time (scratch runs of `benches/psrr.sp`), the shares are: output buffer 36.7 dB, VDTA1 60.3 dB, f0 DAC 62.7 dB, reference current 64.5 dB, VDTA2 76.5 dB and Q DAC 134 dB, so the buffer's supply path sets the figure. One attempt, a longer PMOS source and diode stack in the buffer (3 to 5 units), gave 32.2 dB, worse; why was not analysed further. The buffer stays as it was and the row stays a listed stretch miss.
 
-**gmin moved the bias.** ngspice's gmin acts on the PSP devices only from the second analysis on, as a conductance at each gate, and each VDTA bias line drives 736 gates of its strips. At the default 1e-12 that moved the f0 of every analysis after the first by several percent at F = 0. Every configuration that simulates the channel sets `gmin=1e-14`; 1e-15 stopped the supply-ramp transient at ss_cold. The bias line's own gate leakage is real. `make gate-leakage` feeds one stage's IBF with 1.68 nA (F = 0) and compares the diode's channel current with it; the line loses (model's leakage, first analysis / with gmin in a later one):
+**gmin moved the bias.** ngspice's gmin acts on the PSP devices only from the second analysis on, as a conductance at each gate, and each VDTA bias line drives 896 gates of its strips. At the default 1e-12 that moved the f0 of every analysis after the first by several percent at F = 0. Every configuration that simulates the channel sets `gmin=1e-14`; 1e-15 stopped the supply-ramp transient at ss_cold. The bias line's own gate leakage is real. `make gate-leakage` feeds one stage's IBF with 1.68 nA (F = 0) and compares the diode's channel current with it; with the 2 um strips (under VDTA) the line loses (model's leakage, first analysis / with gmin in a later one):
 
 | Corner | Line voltage | Leakage, first analysis | Leakage with gmin 1e-14 |
 |---|---|---|---|
-| tt | 0.284 V | 6.4 pA (0.38 %) | 8.5 pA (0.50 %) |
-| ss_hot | 0.313 V | 2.5 pA (0.15 %) | 4.8 pA (0.28 %) |
-| ff_cold | 0.249 V | 17.3 pA (1.03 %) | 19.2 pA (1.14 %) |
-| ss_cold | 0.388 V | 2.3 pA (0.13 %) | 5.2 pA (0.31 %) |
-| ff_hot | 0.168 V | 13.7 pA (0.82 %) | 15.0 pA (0.89 %) |
+| tt | 0.277 V | 14.6 pA (0.87 %) | 17.1 pA (1.02 %) |
+| ss_hot | 0.303 V | 5.5 pA (0.33 %) | 8.2 pA (0.49 %) |
+| ff_cold | 0.244 V | 40.6 pA (2.41 %) | 42.7 pA (2.54 %) |
+| ss_cold | 0.378 V | 5.3 pA (0.32 %) | 8.7 pA (0.52 %) |
+| ff_hot | 0.162 V | 32.3 pA (1.92 %) | 33.7 pA (2.01 %) |
 
-The lines at higher codes carry more current over the same gates, so their share falls as 1/(F+1). Fewer, longer segments would lower the gate count, but unequal strips do not mirror by their width (under VDTA), so the unit strip stays.
+With the 1 um strips of 32 before them (95.7 um^2 of gate on the line against 233 um^2 now) the line lost 0.13 % (ss_cold) to 1.03 % (ff_cold) in the first analysis and 0.28 to 1.14 % with gmin. The lines at higher codes carry more current over the same gates, so their share falls as 1/(F+1). Fewer, longer segments would lower the gate count, but unequal strips do not mirror by their width (under VDTA), so every strip on IBF keeps one width.
 
 **Operating point tolerance.** At the default abstol of 1 pA, the plain operating point and the continuation gave f0 of 2007.9 and 2006.3 Hz at tt, 0.08 % apart, because 1 pA is 0.06 % of the 1.7 nA unit. With `abstol=1e-14` in the `[spice]` options they agree within 0.02 % (`make continuation-check`, extracted VDTA and capacitor): f0 is 2003.7 Hz as the first analysis after loading, 2003.4 Hz from an `ac` after an `op` and 2003.8 Hz by continuation at tt, and 2424.1, 2423.8 and 2424.1 Hz at ff_cold; the integrated noise is 69.999 uVrms at tt and 67.557 and 67.556 uVrms at ff_cold, plain and by continuation. abstol of 1e-15 stopped the supply-ramp transient at ss_cold.
 
@@ -54,21 +54,52 @@ The doublet's 1 % point at ss_cold is interpolated from two hand runs of the dis
 
 ## VDTA
 
-**Damping stage starved at the code extremes.** The damping stage's current IBS = IF (Q+1)/8 spans 0.19 nA (F = 0, Q code 0) to 220 nA (F = 63, Q code 15). At 0.19 nA at ff_hot its NMOS diode sat at 2.7 UT, its PMOS tail copied 1.5 times its target and the pair lost its drain headroom. The stage is sized for the same 1.5 to 110 nA as the first stage instead, which holds every Q code at the 2 kHz code and Q code 7 at every f0 code. Codes with (F+1)(Q+1) below 8 or above 512 are outside that range.
+**Damping stage starved at the code extremes.** The damping stage's current IBS = IF (Q+1)/8 spans 0.19 nA (F = 0, Q code 0) to 220 nA (F = 63, Q code 15). At 0.19 nA at ff_hot its NMOS diode sat at 2.7 UT, its PMOS tail copied 1.5 times its target and the pair lost its drain headroom. The stage is sized for the same 1.5 to 110 nA as the first stage instead, which holds every Q code at the 2 kHz code and Q code 7 at every f0 code. Since the unit grew for the 23 pF capacitors (under Capacitor) both stages are checked from 1.5 to 126.5 nA, and codes with (F+1)(Q+1) below 7 or above 512 are outside that range.
 
 **PMOS tail cascode in triode.** At ss_cold and the largest current the PMOS pair leaves its tail about 0.24 V, and the tail cascode needed more than the 0.06 V that its bias left it. The PMOS tail cascodes were removed, which gives every saturated device at least 14 mV of margin over the corners.
 
 **Nanoampere NMOS diodes in triode.** A diode shaped like the input devices settles near 3 UT at ff_hot at 1.7 nA, and its mirror copies several times its current. Every NMOS diode and mirror is a strip of 0.13 um segments in series, whose short-channel threshold is about 0.2 V above that of a long device, so the diode stays above 5 UT.
 
-**Strips of unequal width.** A mirror drawn as strips of different widths does not copy by the width ratio in PSP: at 15 nA into a 4 um strip at tt, a 3 um strip copied 0.65 and a 1 um strip 0.148 of it, because the card has width terms. Every NMOS mirror is therefore made of repeated 1 um strips of 32 segments (`nstrip32`), and the cascode diode of one 0.5 um strip of 24 (`nstrip24`). The stage has about three times the devices of the first cut, and the bp bench takes 15 s instead of 5.
+**Strips of unequal width.** A mirror drawn as strips of different widths does not copy by the width ratio in PSP: at 15 nA into a 4 um strip at tt, a 3 um strip copied 0.65 and a 1 um strip 0.148 of it, because the card has width terms. Every NMOS mirror was therefore made of repeated 1 um strips of 32 segments (`nstrip32`, since replaced by 2 um strips, below), and the cascode diode of one 0.5 um strip of 24 (`nstrip24`). The stage has about three times the devices of the first cut, and the bp bench takes 15 s instead of 5.
 
 **PMOS diodes below 5 UT at ff_hot.** The PMOS reference diode (1.2/10 um fingers) sat at 4.2 UT at ff_hot at 1.5 nA, and the fold sources had 4.5 UT of source-drain voltage at ff_cold. A 20 um long mirror lifted both but broke the operating point search (under Channel). The mirror fingers are 0.4/10 um instead, which gives the diode 5.14 UT at ff_hot, and the cascode diode is 0.5/20 um, which gives the fold sources 5.22 UT at ff_cold. The narrower fingers raise the output noise to 76.9 uVrms at ff_hot against 80.
 
 **Method of the VDTA bench.** `vdta_dc` judges a single device by PSP's own VDS - VDSsat (its `vsat` output): the PMOS tail, tail and output cascodes, fold sources, input pairs, the reference's cascode and the PMOS feed of the NMOS cascode diode. A strip's lower segments run in triode by design, so a strip is judged by its drain voltage against 4 UT, the VDSsat that PSP gives the long devices in weak inversion: NMOS tail, fold sinks, the reference copy and the PMOS cascode feed. The diodes (both NMOS bias diodes and both PMOS diodes) are judged by VGS in thermal voltages at 1.5 nA. The `@n` probes need the schematic, so the bench has its own configuration, `signoff/vdta_bias.toml`.
 
+**Diode and tail strips grown for f0 mismatch.** f0 sigma was 3.25 % of the mean over the 30 fixed seeds of bp (extracted VDTA and capacitor, the `.ci/run` of 25108ab), and 30 samples put the 95 % upper bound of the true sigma at 4.38 %, above the 4 % limit. The NMOS strips on IBF set it: a 1 um strip of 32 segments has 4.16 um^2 of gate and about 1.9 mV of VT sigma (from the kit's A_VT of 3.9 mV um). The bias diode and the NMOS tail are now strips of 2 um by 64 segments (`nstrip64`), the unit's W/L at four times its area, four of each. Kept at 1 um, the diode's other copies would have copied through the card's width terms: at the same gate and 0.2 V of drain, at 1.5 nA, a 1 um strip of 32 carries 0.722 (ss_cold), 0.766 (ss_hot), 0.812 (tt), 0.861 (ff_cold) and 0.885 (ff_hot) of a 2 um strip of 64, and two 1 um strips of 64 side by side carry the same as one of 32, so the width makes the error and the segment count does not (a scratch deck of the strips, schematic, 1.5 to 110 nA). The PMOS tail and fold sources, copied from the reference branch, and the fold sinks would have run 11 to 28 % low against the NMOS tail, which leaves each output (1 - ratio)/2 of IB out of balance, 6 to 14 % of IB, an offset, and lowers the PMOS pair's share of gm. Strips of one width copy by their segment count: a 2 um strip of 32 carries 2.001 to 2.007 times a 2 um strip of 64 in the same deck at every corner. Every strip on IBF is therefore 2 um wide: the reference copy is four strips of 2 um by 32 (`nstrip32_wide`, IB/2 each, the gate area of its former eight strips), each fold sink one strip of 32 and one of 64 for 0.75 IB (twice its former area), and the PMOS cascode's feed one strip of 64. A stage has 940 devices instead of 780; the diode and tail alone would have made 1036, and strips of 64 in every copy 1516. In `vdta_dc` the PMOS tail now copies 0.985 to 1.018 of IB and the NMOS tail 0.972 to 0.993, at the three bias points of every corner.
+
+Row 1 of the layout is now 28 columns of 2 um by 32 segments under its comb, a strip of 64 being two columns joined at their tops with its drain at the foot of the outer one, and every net's centroid at the row's centre; the cell is 83.0 x 70.3 um instead of 71.6 x 70.3 um. The figures, extracted VDTA and capacitor unless named, before (the `.ci/run` of 25108ab) and after (`signoff sim` of this design, one bench and corner at a time):
+
+| Figure | Before | After |
+|---|---|---|
+| f0 sigma over the 30 seeds of bp, of the mean | 3.25 % | 1.35 % (27.0 Hz) |
+| f0 at the 2 kHz code, tt | 2001.6 Hz | 2012.0 Hz |
+| f0_low at ff_cold, f0_high at ss_hot | 242.2 Hz, 10115 Hz | 240.7 Hz, 10191 Hz |
+| Noise at ff_hot | 76.92 uVrms | 76.74 uVrms |
+| q_sweep_mismatch, 30 samples | 3.800 % | 2.948 % |
+| IBF diode at ff_hot, F = 0 (1.68 nA, schematic, `make gate-leakage`) | 5.68 UT | 5.47 UT |
+| Smallest diode at 1.5 nA (`vdta_dc`, schematic), the PMOS reference diode at ff_hot | 5.144 UT | 5.134 UT |
+| CPU seconds of bp / channel at tt, one core | 14.0 / 234.3 | 15.4 / 234.3 |
+
+The CPU seconds are from `/usr/bin/time` on the same machine before and after; bp's 30 samples took 402.7 CPU seconds and qsweep_mismatch's 1205 (6.2 and 20.9 CPU minutes in the `.ci/run` of 25108ab, on another machine). The larger gate area raises the bias line's gate leakage (under Channel).
+
 ## Capacitor
 
-**Cap corner takes the whole band.** The kit's cap corners scale the MIM's area term by 1.1 and 0.9, so 19.98 pF of MIM with 81 fF of extracted wiring read 22.055 pF at ss_hot, above 22. The unit is 28.755 um instead of 28.8 um, so that MIM and wiring make 20.00 pF at tt; the unscaled rim and wiring then keep both cap corners about 13 fF inside 18 to 22 pF (`signoff run signoff/cint.toml`, extracted).
+**Cap corner takes the whole band.** The kit's cap corners scale the MIM's area term by 1.1 and 0.9, so the 20 pF cell's 19.98 pF of MIM with 81 fF of extracted wiring read 22.055 pF at ss_hot, above 22. Its unit became 28.755 um instead of 28.8 um, so that MIM and wiring made 20.00 pF at tt; the unscaled rim and wiring then kept both cap corners about 13 fF inside 18 to 22 pF (`signoff run signoff/cint.toml`, extracted). The 23 pF cell is trimmed the same way (below).
+
+**23 pF for the noise target.** The channel gave 76.7 uVrms at ff_hot with 20 pF, 4 % under the 80 uVrms limit, against a target of 72 uVrms at every corner (design review, findings 26 and 36). The VDTA stages' noise is about xi kT/C at bp, so both capacitors and every VDTA bias current are 1.15 times larger: their share falls by sqrt(1.15), and f0, which follows IB/C, stays. The f0 DAC's unit diode is 20 stacks instead of 23, so each unit carries 23/20 of its former current, 1.94 nA at tt (the model bench's DAC sweep, schematic), and the Q DAC and every stage bias follow it; the buffer's 25 nA comes from a branch of its own and stays. Sixteen units would need 30.8 um squares, wider than the 30 um that the kit allows a metal line without slits (Slt.c), so the cell is a 5 x 5 array of 24.65 um units and stays square: 22.88 pF of MIM with its rim and 116 fF of extracted wiring make 23.00 pF at tt, and the cap corners give 20.719 pF (ff_cold) to 25.283 pF (ss_hot), 17 fF or more inside 20.7 to 25.3 pF (`signoff run signoff/cint.toml`, extracted). The cost is 10.2 um a side of each capacitor (139.45 um square instead of 129.22 um, 19446 um^2 instead of 16698 um^2, 5496 um^2 more for the two, 11 % more drawn core), 20 um more route on ibuf and bp (ALPIQ floor plan) and 50 nA of supply. Before (20 pF and 23 stacks, with the 2 um strips under VDTA) and after, each a `signoff sim signoff/alpiq.toml BENCH --corner C --samples 0 -j 1` run on the extracted VDTA stage and capacitor with the schematic DACs and the follower that the folded one replaced (under Output buffer), the before runs on a scratch copy of this design with the 20 pF cell and the 23 stacks:
+
+| Figure | Before | After |
+|---|---|---|
+| f0 at the 2 kHz code, tt (bp) | 2012.0 Hz | 2011.6 Hz |
+| f0_low at ff_cold, f0_high at ss_hot (tune) | 240.7 Hz, 10191 Hz | 240.7 Hz, 10164 Hz |
+| Noise at tt, ff_hot | 69.78, 76.74 uVrms | 66.64, 73.12 uVrms |
+| The noise at ff_hot without the bench's buffer share (19.5 and 21.5 % of the power) | 68.85 uV | 64.80 uV |
+| Supply current, tt (idd) | 0.619 uA | 0.669 uA |
+| THD at ss_cold, 30 mVpp | 0.784 % | 0.782 % |
+| q_top, f0 shift over the Q codes, Q law error, tt (qsweep) | 8.286, 0.095 %, 3.64 % | 8.192, 0.128 %, 2.54 % |
+
+The bp and tune figures before are those of the strips' note (under VDTA). With that follower the noise at ff_hot missed the 72 uV target by 1.1 uV, because the buffer's share, about 34 uV there, does not scale; the VDTA stages alone give 64.8 uV. With the folded follower as well, the channel gives 68.50 uVrms at ff_hot and 0.640 uA at tt (`noise` and `idd`, extracted core). The model bench at tt gives f0 DAC and Q DAC INL of 0.077 and 0.152 LSB (schematic DACs), and `vdta_dc` now steps both stages to 126.5 nA, 1.15 times its former 110 nA, to cover F = 63, with the smallest VDS - VDSsat 29.3 mV at ff_cold and 39.5 mV at ss_cold (schematic).
 
 ## f0 and Q DACs
 
@@ -77,6 +108,8 @@ The doublet's 1 % point at ss_cold is interpolated from two hand runs of the dis
 **Clamp leakage.** An NMOS clamp on the tee leaked about 11 % of an LSB at ff_hot. A PMOS clamp replaced it.
 
 **Gate tunnelling.** Gate current of thin-oxide NMOS devices rises from about 0.5 to 10 pA/um^2 between 0.3 and 0.6 V of gate bias, which at 1.5 nA per unit is not negligible. The NMOS stacks were made narrower and the Q DAC diode uses 0.585 um wide segments. The Q DAC still loses about 7 % of its gain at F = 63 at ff_hot.
+
+**IFQ headroom at F = 63.** With the larger unit the Q DAC's input diode, fifteen 0.25/10 um segments in series (W/L 1/600), carries 124 nA at F = 63 and sits at 0.968 V at ss_hot, 45 mV higher than with the 23 stacks. The lower PMOS of each IFQ unit then runs 29 mV into triode (PSP's VDS - VDSsat; +16 mV before), and IFQ falls 2.2 % below IBF1 (0.4 % before), which raises Q by about as much at F = 63 at ss_hot. At tt, ss_cold and ff_cold IFQ stays within 0.3 % of IBF1, and IBF1 and IBF2 keep 0.37 V or more of VDS - VDSsat at every corner tried (an operating point of the tune bench's F = 63 deck at Q code 7 in a scratch copy, extracted VDTA and capacitor, schematic DACs; ss_cold from the ss_hot deck at 0 C). The model takes IFQ from the DAC sweep, so its rows include the loss.
 
 **Simulator crash.** Result vectors named after nodes crashed ngspice with a heap error in the DAC bench, so the bench stores its results in vectors of its own names.
 
@@ -100,7 +133,33 @@ The doublet's 1 % point at ss_cold is interpolated from two hand runs of the dis
 | Level shifter 2/10 um | 0.083 V | loop gain below 0 dB at the bottom step at both |
 | Input device 6/12 um instead of 6/6 um | 0.069 V | loop closes, 66.2 and 68.9 deg |
 
-None meets the row without losing the loop at the slow corners, so the buffer stays as it was and the row stays listed with its figure of 0.055 V. Near the top of bp's swing at Q code 0 and ff_hot the input device therefore runs near triode; the THD row, at Q code 7, keeps bp within about 15 mV of VCM. A follower whose XD does not follow the shunt device's threshold would be the fix.
+None met the row without losing the loop at the slow corners: XD was set from VSS while OUT follows VCM, so no sizing of that follower could meet both bounds. The folded follower below replaced it.
+
+**Folded flipped voltage follower.** The follower is rebuilt as the folded FVF of "The flipped voltage follower: a useful cell for low-voltage low-power circuit design" (Carvajal et al., IEEE Transactions on Circuits and Systems I, 2005), so that XD sits at VDD - VSG of the shunt and follows VDD while OUT follows VCM. The NMOS input device (two 10/10 segments in series) carries the PMOS source's current from XD into OUT; XD, through XG, drives the gate of a weak-inversion PMOS shunt (2/10) from VDD into OUT; an NMOS sink at OUT takes both currents; the compensation capacitor (cap_cmim, 32 x 32 um) goes from XD to VDD, so that the shunt's VSG holds against supply ripple. IB feeds two NMOS stacks that bias the sink and a copy at 25 nA for the PMOS diode. Figures from `signoff sim signoff/alpiq.toml buffer_dc` and `buffer_loop` at each corner (schematic):
+
+| Corner | XD - OUT, low / mid / high step | DC loop gain, low / mid / high | Phase margin | idd | Gain at 2 kHz | VCM - OUT |
+|---|---|---|---|---|---|---|
+| tt | 0.523 / 0.414 / 0.305 V | 62.6 / 62.7 / 62.8 dB | 67.2 deg | 125.8 nA | -0.943 dB | 0.182 V |
+| ss_hot | 0.410 / 0.303 / 0.195 V | 61.6 / 61.9 / 61.9 dB | 61.7 deg | 136.6 nA | -1.040 dB | 0.171 V |
+| ff_cold | 0.640 / 0.530 / 0.420 V | 54.8 / 55.1 / 55.3 dB | 74.5 deg | 120.6 nA | -0.868 dB | 0.183 V |
+| ss_cold | 0.427 / 0.319 / 0.211 V | 69.9 / 70.3 / 70.3 dB | 61.2 deg | 112.8 nA | -0.978 dB | 0.216 V |
+| ff_hot | 0.628 / 0.518 / 0.409 V | 44.8 / 45.3 / 45.7 dB | 73.7 deg | 149.7 nA | -0.919 dB | 0.141 V |
+
+The follower it replaces drew 154.2 nA at tt and 154.8 nA at ff_hot on the same bench (idd_na counts the cell's own supply, not the 25 nA of IB, which the bench draws from its own source). The source at XD keeps 0.28 V or more below VDD and the sink 0.21 V or more above VSS at the worst step of any corner.
+
+**Noise of the bias chain.** In a plain mirror the noise of the f0 DAC's IBUF branch reaches VOUT as S_IB/(IB gm/ID)^2, whatever the mirror ratio, because the input device's gm grows with the current that the ratio sets; only a copy whose small-signal ratio is below its DC ratio lowers it. So the source at XD is a Widlar source: a wide PMOS (W/L 100) against a W/L 0.5 diode with about 0.12 V across its degeneration, which passes the gate line's noise at about 1/(1 + gm R), a quarter. The sink at OUT is degenerated the same way (about 0.08 V), because the loop absorbs the sink's noise only at low frequency and the sink's fourfold copy of IB was the larger path at the top of the band. Attempts, in a block deck of the buffer with the f0 DAC and an ideal input at VCM, buffer and DAC branch devices only, schematic (a scratch deck outside the tree):
+
+| Attempt | Buffer and bias at ff_hot | Why not |
+|---|---|---|
+| Plain PMOS mirror of 3.5 from IB, triode degeneration (0.15/10 gate at VSS), sink a plain mirror | 26.6 uVrms (33.9 for the follower it replaces) | the PMOS diode of 0.3/10 ran in moderate inversion, and the sink's copy of IB reached OUT |
+| Diode widened to 5/10, Widlar ratio 200 | 21.8 uVrms | the sink path, and the triode degeneration made the current follow VDD (supply gain -35 dB at ss_hot) |
+| Sink degenerated by rhigh, source by rhigh and a triode device | 16.8 uVrms without the resistors' own noise, which the noise bench did not count then | delivered; see below |
+
+**Supply rejection.** XD follows VDD, so the input device's drain moves with the supply, and the PSP model gives the 10 um long device only 35 to 45 of intrinsic gain at these currents: with a poly resistor alone as the source's degeneration, VDD to VOUT was -33 dB at ss_hot (block deck). A triode PMOS with its gate at VSS makes the source's current rise with VDD; as the only degeneration it overshoots at ss (-36 dB), so it takes about a quarter of the drop beside a rhigh resistor, whose body goes to VDD (the r3_cmc model moves its resistance with the body voltage, -35 dB with the body at VSS). The two paths then cancel to -47 to -60 dB over the corners and crossings (block deck), and the channel's PSRR at 100 Hz is 62.97 dB at ss_hot and 53.44 dB at ss_cold (`signoff sim signoff/alpiq.toml psrr`, extracted core), against 36.6 dB before.
+
+**Noise of the channel.** With the folded follower alone the noise bench gave 72.71 uVrms at ff_hot and 64.24 uVrms at tt (`signoff sim signoff/alpiq.toml noise`, extracted core), with the buffer and its bias at about 17.8 uVrms of it at ff_hot against 33.9 before (buffer_share_pct 5.98 %, once the share script counted the kit resistors' sources: it read only the first word of each source name, and a kit resistor names its sources in words). That missed the 72 uVrms target by 0.7 uV: the input device (10/20 at 90 nA, about 9 uV) and the degeneration resistors' own noise set a floor, and both Widlar drops are at the headroom they have (the source keeps 0.155 V across its transistor at ff_hot and the sink 0.12 V at ss_cold). Both capacitors and the VDTA currents were therefore made 1.15 times larger (under Capacitor), which gives 68.50 uVrms at ff_hot with the buffer at 6.72 % of the power (`signoff sim signoff/alpiq.toml noise --corner ff_hot`, extracted core).
+
+**Channel with the folded follower.** From a supply ramp the channel gives -1.146 dB at 2 kHz with VOUT 0.182 V below VCM at tt, and -1.312 dB with 0.216 V at ss_cold (`signoff sim signoff/alpiq.toml channel`, extracted core); bp at tt gives f0 1992.6 Hz and Q 1.004 (`bp`, extracted core).
 
 ## Model
 
