@@ -3,7 +3,7 @@ ALPIQ channel from a supply ramp
 .include lib/fixture.spice
 
 * VCM through the largest source impedance of the VCM pin
-.param vcm_ohms=200k
+.param vcm_ohms=1meg
 
 .include lib/supply_ramp.spice
 Vin in_src vcm_src sin(0 15m 2k)

@@ -44,7 +44,7 @@ Vq0 q0_src 0 {vdd*bit(qcode, 0)}
 Rq0 q0_src q0 1k
 
 * Place the DACs as in the channel
-Xf0dac iref f5 f4 f3 f2 f1 f0 ibf1 ibf2 ifq ibuf vdd_f0 0 f0dac
+Xf0dac iref f5 f4 f3 f2 f1 f0 ibf1 ibf2 ifq ibuf ihold vdd_f0 0 f0dac
 Vmeter_ifq ifq iin 0
 Xqdac iin q3 q2 q1 q0 iout vdd_q 0 qdac
 
@@ -138,6 +138,9 @@ Xdamping load_iout 0 vdta_bias_input
 * Output buffer
 Vmeter_ibuf ibuf load_ibuf 0
 Xbuffer vcm out load_ibuf xd xd vdd 0 fvf_buffer
+* Hold stage
+Vmeter_ihold ihold load_ihold 0
+Xhold vcm hold load_ihold xd_hold xd_hold vdd 0 fvf_buffer
 
 .control
 set num_threads=1

@@ -38,7 +38,6 @@ import numpy
 BENCHES = Path(__file__).resolve().parent
 MODEL = BENCHES.parent / "model"
 CHANNEL = BENCHES.parent / "ip" / "alpiq_channel.spice"
-FIXTURE = BENCHES / "lib" / "fixture.spice"
 sys.path.insert(0, str(BENCHES))
 
 import continuation  # noqa: E402
@@ -66,8 +65,6 @@ THD_GRID_MVPP = [5.0, 10.0, 15.0, 20.0, 25.0, 30.0, 40.0, 50.0, 60.0, 80.0, 100.
 DAC_ALIVE = [("v(vcm)-v(out)", 0.05, 0.4)]
 BLOCKS_ALIVE = [("v(ibf)", 0.03, 1.0)]
 WIRE = re.compile(r"^\s*X\S+\s+(\S+)\s+VSS\s+cparasitic\s+c=(\S+)\s*$", re.IGNORECASE)
-COMMON_MODE_SOURCE = re.compile(r"^\s*Rcm\s+vcm_src\s+vcm\s+\{\s*vcm_ohms\s*\}\s*$", re.IGNORECASE)
-COMMON_MODE_OHMS = re.compile(r"^\s*\.param\s+vcm_ohms\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -298,23 +295,6 @@ def wire_loads():
     return loads
 
 
-def fixture_ohms(path=FIXTURE):
-    """The source resistance of VCM in the channel benches' fixture, its default vcm_ohms.
-
-    Rcm must take vcm_ohms, which the fixture sets once; the benches that the model is
-    compared with (tune and noise) keep that default.
-    """
-    lines = path.read_text().splitlines()
-    if not any(COMMON_MODE_SOURCE.match(line) for line in lines):
-        raise BenchError(f"{path.name}: no common-mode source resistor Rcm of {{vcm_ohms}}")
-    values = [(number, match.group(1)) for number, match in
-              ((number, COMMON_MODE_OHMS.match(line)) for number, line in enumerate(lines, 1)) if match]
-    if len(values) != 1:
-        raise BenchError(f"{path.name}: {len(values)} .param lines of vcm_ohms, not one")
-    number, value = values[0]
-    return spice_number(value, f"{path.name}:{number}")
-
-
 # Parameter file
 
 def code_function(name, width, values):
@@ -414,13 +394,12 @@ def expected(parameters, fcode, qcode):
 
 
 def run_model(folder, parameters, step_ns, label, arguments):
-    """One run of the model bench with VCM through the parameters' vcm_ohms; its log, time and VOUT."""
-    ohms = parameters["vcm_ohms"]
-    binary = folder / f"model_{step_ns}_{ohms:.6g}.vvp"
+    """One run of the model bench; its log, time and VOUT."""
+    binary = folder / f"model_{step_ns}.vvp"
     if not binary.exists():
         result = subprocess.run(
             ["iverilog", "-g2012", "-I", str(folder), f"-Palpiq_channel_tb.STEP_NS={step_ns}",
-             f"-Palpiq_channel_tb.VCM_OHMS={ohms:.6g}", "-o", str(binary),
+             "-o", str(binary),
              str(MODEL / "alpiq_channel.sv"), str(MODEL / "alpiq_channel_tb.sv")],
             capture_output=True, text=True)
         if result.returncode != 0:
@@ -566,7 +545,6 @@ def full_parameters(folder, header, netlist):
     parameters.update({name: by_code(f_table[name]) for name in ("ibf1", "ibf2", "ifq")})
     parameters["qdac_ratio"] = by_code(q_table["iout"] / q_table["iin"])
     parameters["qdac_scale"] = by_code(ratio_by_f / ratio_by_f[measure.F_REFERENCE_CODE])
-    parameters["vcm_ohms"] = fixture_ohms()
     return parameters
 
 
@@ -581,7 +559,6 @@ def typical_parameters(folder, header, netlist):
     parameters.update({name: f_table[name] for name in ("ibf1", "ibf2", "ifq")})
     parameters["qdac_ratio"] = {qcode: ratio}
     parameters["qdac_scale"] = {fcode: 1.0}
-    parameters["vcm_ohms"] = fixture_ohms()
     return parameters
 
 

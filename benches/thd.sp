@@ -3,7 +3,7 @@ ALPIQ distortion for 30 mVpp at 2 kHz
 .include lib/fixture.spice
 
 * VCM through the largest source impedance of the VCM pin
-.param vcm_ohms=200k
+.param vcm_ohms=1meg
 
 * Drive the channel
 Vdd vdd 0 {vdd}

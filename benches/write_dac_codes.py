@@ -18,6 +18,7 @@ LOADS = [
     ("ibf2", "Xvdta2 load_ibf2 0 vdta_bias_input", "Second integrator"),
     ("iout", "Xdamping load_iout 0 vdta_bias_input", "Damping stage"),
     ("ibuf", "Xbuffer vcm out load_ibuf xd xd vdd 0 fvf_buffer", "Output buffer"),
+    ("ihold", "Xhold vcm hold load_ihold xd_hold xd_hold vdd 0 fvf_buffer", "Hold stage"),
 ]
 
 
@@ -61,7 +62,7 @@ lines += code_pins("q", Q_BITS)
 lines += [
     "",
     "* Place the DACs as in the channel",
-    "Xf0dac iref f5 f4 f3 f2 f1 f0 ibf1 ibf2 ifq ibuf vdd_f0 0 f0dac",
+    "Xf0dac iref f5 f4 f3 f2 f1 f0 ibf1 ibf2 ifq ibuf ihold vdd_f0 0 f0dac",
     "Vmeter_ifq ifq iin 0",
     "Xqdac iin q3 q2 q1 q0 iout vdd_q 0 qdac",
     "",

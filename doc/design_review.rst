@@ -215,7 +215,7 @@ Findings of the review of the revised plan
 Findings of the review of the delivered specification
 -----------------------------------------------------
 
-Every binding row was met at every corner when the model landed. The project was then run on a clean clone, and its own checks were tried against deliberate slips on scratch copies. The findings below that this stage covers are listed with the test or run that covers each; findings 24 to 27 and 32 to 36 belong to the follower, the margins and power-down.
+Every binding row was met at every corner when the model landed. The project was then run on a clean clone, and its own checks were tried against deliberate slips on scratch copies. The findings below that this stage covers are listed with the test or run that covers each; findings 33 and 34 belong to power-down. Figures marked CI come from the clean-clone ``.ci/run`` of @CI@ (extracted VDTA stages and capacitors, schematic DACs and followers), the others from the single ``signoff sim`` runs that the design notes name.
 
 .. list-table::
    :header-rows: 1
@@ -246,6 +246,26 @@ Every binding row was met at every corner when the model landed. The project was
      - A model fault could pass
      - The model bench compares Q and peak gain at the same code pairs. Matching Q at Q code 0 within 3 % needed the stages' transcapacitances, VCM's source resistance, the Q DAC's ratio at each f0 code and the lp and bp wire loads in the model.
      - Rows ``model_q`` (``q_err_pct``, at most 3 %) and ``model_gain`` (``gain_err_db``, at most 0.5 dB) at every corner. ``test_model_with_unequal_values_follows_its_equations`` fails in all four of its cases for each of the three slips.
+   * - 24
+     - The follower's XD was set from VSS by two NMOS VGS while OUT follows VCM, so XD - OUT spread by about 0.27 V over the corners: 0.055 V at ff_hot at VCM + 0.12 V, the PMOS source in triode at ss, 3.8 dB of loop gain at a crossing, and VDD to XD of -23 dB at ss_hot, which set the PSRR miss (36.6 dB).
+     - Missed a row of the project's own and the stretch PSRR
+     - The folded flipped voltage follower of "The flipped voltage follower: a useful cell for low-voltage low-power circuit design" (Carvajal et al., IEEE Transactions on Circuits and Systems I, 2005): XD drives a weak-inversion PMOS shunt from VDD into OUT, so XD = VDD - VSG(shunt); a degenerated PMOS source at XD and a degenerated NMOS sink at OUT; the compensation capacitor from XD to VDD. A new row ``buffer_loop_gain`` (at least 20 dB) judges the smallest DC loop gain over bp's swing.
+     - Rows ``buffer_headroom`` (@HEADROOM@), ``buffer_loop_gain`` (@LOOPGAIN@), ``buffer_phase_margin`` (@PM@) and the stretch ``psrr`` (@PSRR@), CI, every corner, three steps of bp's swing; the four crossings in ``doc/crossings.md`` (at least 0.197 V, 37.6 dB and 60.2 deg). The fault ``buffer_sink_one_copy`` opens the loop and fails ``buffer_loop_gain``. ``test_loop_steps_report_the_smallest_dc_gain`` runs in both orders.
+   * - 25
+     - f0 sigma was met inside its own sampling error: 3.26 % over 30 seeds, with a 95 % upper bound of 4.38 %.
+     - Yield
+     - Every NMOS strip on IBF is 2 um wide: the bias diode and the NMOS tail are four strips of 2 um by 64 segments, the reference copy four of 2 um by 32, each fold sink one of each. Kept at 1 um, the other copies of a 2 um diode copied only 0.72 to 0.89 of their current. ``make mismatch`` records 200 samples outside CI.
+     - Row ``f0_sigma`` (@SIGMA@, CI); ``make mismatch`` (@MISMATCH@, in the datasheet); row ``q_sweep_mismatch`` (@QSM@, CI).
+   * - 26
+     - Noise had 4 % of margin: 76.9 uVrms at ff_hot against 80.
+     - Yield
+     - The folded follower with degenerated copies of its bias (its share at ff_hot fell from 33.9 to about 17.8 uV), and both capacitors and the VDTA currents 1.15 times larger (23 pF, a unit of 1.94 nA).
+     - Row ``noise`` (@NOISE@, CI).
+   * - 27
+     - VCM carried the unused outputs' signal currents, up to about 10 nA at the 1 % THD swing, and the benches fed it through 10 kohm from an ideal source.
+     - An unspecified pin
+     - ``make vcm-impedance`` steps VCM's source impedance. It found the spread of f0 over the Q codes at 5 % at 250 kohm and the Q law past 10 % above about 70 kohm, so the unused outputs now go to a node of their own, held by a second instance of the follower from VCM, and VCM drives only gates. The datasheet states the largest impedance, and the channel and THD benches drive VCM through it.
+     - ``make vcm-impedance`` (@VCMRUN@); rows ``main_gain`` and ``thd`` with VCM through @VCMOHMS@ (CI).
    * - 28
      - The routes between cells and the nets across the schematic blocks carried no wire load, and the channel's comment said that the drawn cells held them.
      - Optimistic phase margin and f0
@@ -266,3 +286,18 @@ Every binding row was met at every corner when the model landed. The project was
      - A check that cannot fail
      - The loop test runs in both orders, and a 0.75 LSB error is planted in each of IBF1, IBF2 and IFQ in turn.
      - ``test_loop_steps_report_the_smallest_margin[worst_first]`` fails with ``results[-1]``. ``test_dac_inl_reads_an_error_in_each_output[ibf1]``, ``[ibf2]`` and ``[ifq]`` each fail when that output is dropped from the INL loop.
+   * - 32
+     - The cascoded follower variant has less room than the delivered one: its node that drives the shunt must lie in a 0.09 V window against a 0.25 V spread.
+     - Blocked the follower fix
+     - The folded variant only (finding 24), with its shunt at 0.28 to 0.44 V of VSG.
+     - ``buffer_dc`` at every corner: the PMOS source keeps 0.28 V or more below VDD and the sink 0.21 V or more above VSS at the worst step (design notes).
+   * - 35
+     - The CPU budget left out what the plan adds: four times every strip's area would make the channel 1.8 to 3.5 times slower.
+     - Blocked CI
+     - Only the strips on IBF grow, to 2 um, and the reference copy and the fold sinks reach it with fewer strips: 940 devices a stage instead of 780, where the diode and tail alone at 64 segments with 1 um copies would have been 1036. The hold follower and the new fault run on short benches.
+     - ``.ci/run`` of @CI@: @CPU@ CPU minutes on 8 cores, the README's run-time table; bp at tt 15.4 CPU s against 14.0, the channel 234 s against 234 s (design notes).
+   * - 36
+     - The noise target, the doublet and the current limit could not all hold: 72 uV by scaling alone needed 2.14 times C and IB, and 46 dB of dynamic range 1.97 times.
+     - A budget contradiction
+     - The doublet is struck. 72 uV comes from the single pairs, with a quieter follower and 1.15 times C and IB. The dynamic range stays a listed stretch miss: @DR@.
+     - Rows ``noise`` and ``supply_current`` (@IDD@, CI); the stretch row ``dynamic_range`` (@DRFIG@, CI).

@@ -1,7 +1,7 @@
 * Frequency code current DAC
 * Written by ip/write_f0dac.py; change the script, not this file
 
-.subckt f0dac IREF F5 F4 F3 F2 F1 F0 IBF1 IBF2 IFQ IBUF VDD VSS
+.subckt f0dac IREF F5 F4 F3 F2 F1 F0 IBF1 IBF2 IFQ IBUF IHOLD VDD VSS
 
 * Reference diode
 * Each NMOS stack is twelve 1.5/10 segments, so W/L = 1/80 keeps VGS near 6.5 UT at ff_hot.
@@ -56,6 +56,8 @@ XBUF_DIODE_TOP buf_diode_stack buf_bias VDD VDD sg13_lv_pmos w=1u l=10u m=8 as=0
 XBUF_DIODE_BOTTOM buf_bias buf_bias buf_diode_stack VDD sg13_lv_pmos w=1u l=10u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBUF_SOURCE_TOP buf_source_stack buf_bias VDD VDD sg13_lv_pmos w=1u l=10u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 25 nA, twice the diode
 XBUF_SOURCE_BOTTOM IBUF buf_bias buf_source_stack VDD sg13_lv_pmos w=1u l=10u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHOLD_SOURCE_TOP hold_source_stack buf_bias VDD VDD sg13_lv_pmos w=1u l=10u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 25 nA for the hold stage's follower
+XHOLD_SOURCE_BOTTOM IHOLD buf_bias hold_source_stack VDD sg13_lv_pmos w=1u l=10u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Code input buffers
 XINV5_N select5_n F5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

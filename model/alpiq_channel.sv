@@ -5,10 +5,9 @@
 //
 //   C_LP dV(lp)/dt = I1 - G1 (lp - VCM) + K_NZ dV(bp)/dt
 //   C_BP dV(bp)/dt = I2 + Iq - (G2 + GQ)(bp - VCM) + K_PZ dV(lp)/dt + K_NZ dV(VIN)/dt + K_PN dV(bp)/dt
-//            I1 = S(IB1, IL1, n1, cm - bp - OS_ZP)
+//            I1 = S(IB1, IL1, n1, VCM - bp - OS_ZP)
 //            I2 = S(IB2, IL2, n2, lp - VIN - OS_ZP)
-//            Iq = S(IBQ, ILQ, nq, bp - cm - OS_ZN)
-//   cm = VCM + VCM_OHMS (J1 + J2 + Jq)
+//            Iq = S(IBQ, ILQ, nq, bp - VCM - OS_ZN)
 //   S(IB, IL, n, v) = IB tanh(v/(2 n UT)), clipped at +-|IL|
 //   VOUT = VCM + B0 + B1 x + B2 x^2 + B3 x^3,  x = bp - VCM, a cubic fit of the buffer's curve
 //
@@ -24,9 +23,8 @@
 // The K terms are the stages' transcapacitances from an input to an output (K_PZ = VP_TO_ZP,
 // K_NZ = VN_TO_ZP, K_PN = VP_TO_ZN): the capacitive and internal-node currents that reach the
 // output. They lower the loop's damping by a fixed share of gm, which shows most at high Q.
-// The unused outputs (ZN of both first stages, ZP of the damping stage) drive the VCM net: J1,
-// J2 and Jq are their currents, which move the common mode cm that the stages see through the
-// net's source resistance VCM_OHMS.
+// The unused outputs (ZN of both first stages, ZP of the damping stage) drive the channel's hold
+// node, which no stage input sees, so the stages see VCM itself whatever its source resistance.
 //
 // The parameters come from block simulations at one corner: benches/model.py writes them
 // to alpiq_parameters.svh in its run folder, which this file includes (iverilog -I FOLDER).
@@ -37,8 +35,7 @@
 // nodes start at VCM.
 
 module alpiq_channel #(
-    parameter int STEP_NS = 100,    // integration step in ns
-    parameter real VCM_OHMS = 0.0   // source resistance of the VCM net, ohm
+    parameter int STEP_NS = 100     // integration step in ns
 ) (
     input  real        VIN,       // analog input, V
     input  real        VCM,       // common mode, V
@@ -62,9 +59,9 @@ module alpiq_channel #(
 
     real lp, bp;
     real scale, bias1, bias2, biasq;
-    real ib1, il1, n1, ib1_zn, il1_zn, n1_zn;
-    real ib2, il2, n2, ib2_zn, il2_zn, n2_zn;
-    real ibq, ilq, nq, ibq_zp, ilq_zp, nq_zp;
+    real ib1, il1, n1;
+    real ib2, il2, n2;
+    real ibq, ilq, nq;
     real g1, g2, gq;
     real lp_slope, bp_slope, lp_half, bp_half, vin_last, vin_slope, x;
     real dt;
@@ -81,21 +78,12 @@ module alpiq_channel #(
         ib1 = bias1 * zp_ratio_at(bias1);
         il1 = bias1 * zp_limit_at(bias1);
         n1 = zp_slope_at(bias1);
-        ib1_zn = bias1 * zn_ratio_at(bias1);
-        il1_zn = bias1 * zn_limit_at(bias1);
-        n1_zn = zn_slope_at(bias1);
         ib2 = bias2 * zp_ratio_at(bias2);
         il2 = bias2 * zp_limit_at(bias2);
         n2 = zp_slope_at(bias2);
-        ib2_zn = bias2 * zn_ratio_at(bias2);
-        il2_zn = bias2 * zn_limit_at(bias2);
-        n2_zn = zn_slope_at(bias2);
         ibq = biasq * zn_ratio_at(biasq);
         ilq = biasq * zn_limit_at(biasq);
         nq = zn_slope_at(biasq);
-        ibq_zp = biasq * zp_ratio_at(biasq);
-        ilq_zp = biasq * zp_limit_at(biasq);
-        nq_zp = zp_slope_at(biasq);
         g1 = zp_conductance_at(bias1) * bias1;
         g2 = zp_conductance_at(bias2) * bias2;
         gq = zn_conductance_at(biasq) * biasq;
@@ -141,27 +129,12 @@ module alpiq_channel #(
         VOUT = 0.0;
     end
 
-    // Common mode that the stages see
-    // The unused outputs' current moves it by under 2 % of the signal at 10 kohm and the top
-    // f0 code, so three fixed-point steps settle it.
-    function automatic real common_mode(input real lp_now, input real bp_now);
-        real cm;
-        cm = VCM;
-        if (VCM_OHMS > 0.0)
-            repeat (3)
-                cm = VCM + VCM_OHMS * (stage(ib1_zn, il1_zn, n1_zn, cm - bp_now - ZN_OFFSET)
-                                       + stage(ib2_zn, il2_zn, n2_zn, lp_now - VIN - ZN_OFFSET)
-                                       + stage(ibq_zp, ilq_zp, nq_zp, bp_now - cm - ZP_OFFSET));
-        common_mode = cm;
-    endfunction
-
     // Node slopes
     // The transcapacitances tie the slopes of lp and bp, so both come from one 2 x 2 solve.
     task automatic slopes(input real lp_now, input real bp_now);
-        real cm, into_lp, into_bp;
-        cm = common_mode(lp_now, bp_now);
-        into_lp = stage(ib1, il1, n1, cm - bp_now - ZP_OFFSET) - g1 * (lp_now - VCM);
-        into_bp = stage(ib2, il2, n2, lp_now - VIN - ZP_OFFSET) + stage(ibq, ilq, nq, bp_now - cm - ZN_OFFSET)
+        real into_lp, into_bp;
+        into_lp = stage(ib1, il1, n1, VCM - bp_now - ZP_OFFSET) - g1 * (lp_now - VCM);
+        into_bp = stage(ib2, il2, n2, lp_now - VIN - ZP_OFFSET) + stage(ibq, ilq, nq, bp_now - VCM - ZN_OFFSET)
                 - (g2 + gq) * (bp_now - VCM) + VN_TO_ZP * vin_slope;
         bp_slope = (into_bp + VP_TO_ZP * into_lp / C_LP) / (C_BP - VP_TO_ZN - VP_TO_ZP * VN_TO_ZP / C_LP);
         lp_slope = (into_lp + VN_TO_ZP * bp_slope) / C_LP;

@@ -8,21 +8,19 @@
 //   +step_mv=A          input step of A mV at settle_ns, or
 //   +sine_hz=F +sine_mvpp=A   a sine of A mVpp from settle_ns
 //   +out=FILE           table of time in s and VOUT in V, one row a step from settle_ns
-// benches/model.py runs it; STEP_NS (-P alpiq_channel_tb.STEP_NS=N) sets the time step and
-// VCM_OHMS (-P alpiq_channel_tb.VCM_OHMS=R) the source resistance of VCM.
+// benches/model.py runs it; STEP_NS (-P alpiq_channel_tb.STEP_NS=N) sets the time step.
 
 module alpiq_channel_tb;
     timeunit 1ns;
     timeprecision 1ns;
 
     parameter int STEP_NS = 100;
-    parameter real VCM_OHMS = 0.0;
 
     real vin, vcm, iref, vdd, vss, vout;
     logic [5:0] fcode;
     logic [3:0] qcode;
 
-    alpiq_channel #(.STEP_NS(STEP_NS), .VCM_OHMS(VCM_OHMS)) channel (
+    alpiq_channel #(.STEP_NS(STEP_NS)) channel (
         .VIN(vin), .VCM(vcm), .IREF(iref), .VDD(vdd), .VSS(vss), .F(fcode), .Q(qcode), .VOUT(vout));
 
     integer code, file;

@@ -54,24 +54,6 @@ def test_unreadable_spice_value_fails(text):
         model.spice_number(text, "a test")
 
 
-def test_fixture_gives_its_default_common_mode_resistance():
-    assert model.fixture_ohms() == pytest.approx(10e3)
-
-
-@pytest.mark.parametrize("text", [
-    "Rcm vcm_src vcm 10k\n",
-    ".param vcm_ohms=10k\nRcm vcm_src vcm 10k\n",
-    "Rcm vcm_src vcm {vcm_ohms}\n",
-    ".param vcm_ohms=10k\n.param vcm_ohms=300k\nRcm vcm_src vcm {vcm_ohms}\n",
-    ".param vcm_ohms=ten\nRcm vcm_src vcm {vcm_ohms}\n",
-])
-def test_fixture_without_one_common_mode_default_fails(tmp_path, text):
-    path = tmp_path / "fixture.spice"
-    path.write_text(text)
-    with pytest.raises(model.BenchError):
-        model.fixture_ohms(path)
-
-
 def icarus():
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not on the path")
@@ -85,7 +67,7 @@ def ideal_parameters(ratio_f=1.0, conductance=0.0):
     unit = 1.7e-9
     return {"ut": UT, "stage": {"zp": rows, "zn": falling}, "zp_offset": 0.0, "zn_offset": 0.0,
             "c_lp": 20e-12, "c_bp": 20e-12, "transcapacitance": {"vp_zp": 0.0, "vn_zp": 0.0, "vp_zn": 0.0},
-            "vcm_ohms": 0.0, "buffer": (-0.19, 0.88, 0.0, 0.0),
+            "buffer": (-0.19, 0.88, 0.0, 0.0),
             "ibf1": {code: (code + 1) * unit for code in range(64)},
             "ibf2": {code: (code + 1) * unit for code in range(64)},
             "ifq": {code: (code + 1) * unit for code in range(64)},
@@ -97,7 +79,7 @@ def unequal_parameters(codes=None):
 
     The capacitors differ by half, IBF2 and IFQ differ from IBF1, the stages' ratio, slope and
     output conductance change with bias and between ZP and ZN, both offsets are millivolts, the
-    three transcapacitances differ, VCM has a source resistance, the Q DAC's ratio changes with
+    three transcapacitances differ, the Q DAC's ratio changes with
     the f0 code and the buffer has a square and a cube. codes, if given, keeps only those f0 and
     Q codes.
     """
@@ -109,7 +91,7 @@ def unequal_parameters(codes=None):
     parameters = {"ut": UT, "stage": {"zp": zp, "zn": zn}, "zp_offset": 2.5e-3, "zn_offset": -4.0e-3,
                   "c_lp": 16e-12, "c_bp": 24e-12,
                   "transcapacitance": {"vp_zp": -60e-15, "vn_zp": 110e-15, "vp_zn": 170e-15},
-                  "vcm_ohms": 100e3, "buffer": (-0.19, 0.88, 0.3, -0.5),
+                  "buffer": (-0.19, 0.88, 0.3, -0.5),
                   "ibf1": {code: (code + 1) * unit for code in range(64)},
                   "ibf2": {code: (code + 1) * unit * 1.3 for code in range(64)},
                   "ifq": {code: (code + 1) * unit * 0.85 for code in range(64)},
@@ -131,70 +113,60 @@ def at_bias(rows, key, bias):
 def closed_form(parameters, fcode, qcode, frequency):
     """VIN to VOUT in dB of the model's own equations, linear about their operating point.
 
-    The unknowns are lp, bp and the common mode cm that the stages see, each against VCM.
+    The unknowns are lp and bp, each against VCM.
     """
     ut, rows = parameters["ut"], parameters["stage"]
     bias = {"1": parameters["ibf1"][fcode], "2": parameters["ibf2"][fcode],
             "q": parameters["ifq"][fcode] * parameters["qdac_ratio"][qcode] * parameters["qdac_scale"][fcode]}
     offset = {"zp": parameters["zp_offset"], "zn": parameters["zn_offset"]}
 
-    # Amplitude and width of each stage's two outputs
-    curve = {(name, output): (at_bias(rows[output], "ratio", current) * current,
-                              2 * at_bias(rows[output], "slope", current) * ut)
-             for name, current in bias.items() for output in ("zp", "zn")}
+    # Amplitude and width of each stage's used output
+    into = {("1", "zp"): 0, ("2", "zp"): 1, ("q", "zn"): 1}
+    curve = {(name, output): (at_bias(rows[output], "ratio", bias[name]) * bias[name],
+                              2 * at_bias(rows[output], "slope", bias[name]) * ut)
+             for name, output in into}
     g1 = at_bias(rows["zp"], "conductance", bias["1"]) * bias["1"]
     g2 = at_bias(rows["zp"], "conductance", bias["2"]) * bias["2"]
     gq = at_bias(rows["zn"], "conductance", bias["q"]) * bias["q"]
-    ohms = parameters["vcm_ohms"]
 
-    # Stage inputs and the outputs that each drives: into lp, into bp, into VCM
-    def inputs(u, w, c):
-        return {"1": c - w, "2": u, "q": w - c}
-
-    into = {("1", "zp"): 0, ("2", "zp"): 1, ("q", "zn"): 1, ("1", "zn"): 2, ("2", "zn"): 2, ("q", "zp"): 2}
-
-    def currents(u, w, c):
-        total = numpy.zeros(3)
-        for (name, output), node in into.items():
-            amplitude, width = curve[name, output]
-            total[node] += amplitude * math.tanh((inputs(u, w, c)[name] - offset[output]) / width)
-        return total
+    # Stage inputs: VDTA1 sees VCM - bp, VDTA2 lp - VIN, the damping stage bp - VCM
+    def inputs(u, w):
+        return {"1": -w, "2": u, "q": w}
 
     def residual(point):
-        u, w, c = point
-        total = currents(u, w, c)
-        return numpy.array([total[0] - g1 * u, total[1] - (g2 + gq) * w, c - ohms * total[2]])
+        u, w = point
+        total = numpy.zeros(2)
+        for (name, output), node in into.items():
+            amplitude, width = curve[name, output]
+            total[node] += amplitude * math.tanh((inputs(u, w)[name] - offset[output]) / width)
+        return numpy.array([total[0] - g1 * u, total[1] - (g2 + gq) * w])
 
     # Operating point by Newton's method
-    point = numpy.zeros(3)
+    point = numpy.zeros(2)
     for _ in range(50):
         jacobian = numpy.array([(residual(point + step) - residual(point - step)) / 2e-7
-                                for step in numpy.eye(3) * 1e-7]).T
+                                for step in numpy.eye(2) * 1e-7]).T
         point = point - numpy.linalg.solve(jacobian, residual(point))
     assert numpy.max(numpy.abs(residual(point))) < 1e-15, "no operating point"
-    u, w, c = point
+    u, w = point
 
     # Small signal: each output's slope at the operating point
     slope = {}
     for (name, output) in into:
         amplitude, width = curve[name, output]
-        slope[name, output] = amplitude / width / math.cosh((inputs(u, w, c)[name] - offset[output]) / width) ** 2
+        slope[name, output] = amplitude / width / math.cosh((inputs(u, w)[name] - offset[output]) / width) ** 2
     k = parameters["transcapacitance"]
     gain = []
     for f in frequency:
         s = 2j * math.pi * f
-        matrix = numpy.zeros((3, 3), dtype=complex)
-        source = numpy.zeros(3, dtype=complex)
-        # lp: s C_LP lp = k1 (cm - bp) - g1 lp + s K_NZ bp
-        matrix[0] = [s * parameters["c_lp"] + g1, slope["1", "zp"] - s * k["vn_zp"], -slope["1", "zp"]]
-        # bp: s C_BP bp = k2 (lp - VIN) + kq (bp - cm) - (g2 + gq) bp + s (K_PZ lp + K_NZ VIN + K_PN bp)
+        matrix = numpy.zeros((2, 2), dtype=complex)
+        source = numpy.zeros(2, dtype=complex)
+        # lp: s C_LP lp = -k1 bp - g1 lp + s K_NZ bp
+        matrix[0] = [s * parameters["c_lp"] + g1, slope["1", "zp"] - s * k["vn_zp"]]
+        # bp: s C_BP bp = k2 (lp - VIN) + kq bp - (g2 + gq) bp + s (K_PZ lp + K_NZ VIN + K_PN bp)
         matrix[1] = [-slope["2", "zp"] - s * k["vp_zp"],
-                     s * parameters["c_bp"] - slope["q", "zn"] + g2 + gq - s * k["vp_zn"], slope["q", "zn"]]
+                     s * parameters["c_bp"] - slope["q", "zn"] + g2 + gq - s * k["vp_zn"]]
         source[1] = -slope["2", "zp"] + s * k["vn_zp"]
-        # cm = R (k1n (cm - bp) + k2n (lp - VIN) + kqp (bp - cm))
-        matrix[2] = [-ohms * slope["2", "zn"], ohms * (slope["1", "zn"] - slope["q", "zp"]),
-                     1 - ohms * (slope["1", "zn"] - slope["q", "zp"])]
-        source[2] = -ohms * slope["2", "zn"]
         gain.append(numpy.linalg.solve(matrix, source)[1])
     _, linear, square, cube = parameters["buffer"]
     to_out = numpy.array(gain) * (linear + 2 * square * w + 3 * cube * w ** 2)

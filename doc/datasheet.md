@@ -8,11 +8,12 @@ This guide is for you if you place one channel on a chip: what to connect, how t
 
 ```
  IREF ─► f0 DAC ─┬─ IBF1 ─► VDTA1  one stage      VP=VCM  VN=bp  ─► ZP ─► lp ── C1 ── VSS
-  F5..F0         │                 ZN ─► VCM
+  F5..F0         │                 ZN ─► hold
                  ├─ IBF2 ─► VDTA2  first stage  VP=lp   VN=VIN ─► ZP ─► bp ── C2 ── VSS
-                 │                 second stage bp against VR=VCM, XN ─► bp; ZN, XP ─► VCM
+                 │                 second stage bp against VR=VCM, XN ─► bp; ZN, XP ─► hold
                  ├─ IFQ ──► Q DAC (Q3..Q0) ─► IBS of VDTA2
-                 └─ IBUF ─► output buffer: bp ─► VOUT (2 pF)
+                 ├─ IBUF ─► output buffer: bp ─► VOUT (2 pF)
+                 └─ IHOLD ► hold follower: VCM ─► hold
 ```
 
 The circuit is the VDTA band-pass biquad of "Electronically Tunable Resistorless Mixed Mode Biquad Filters" (Yeşil and Kaçar, Radioengineering, 2013), Section 2, eq. 8 to 10, with the input on V2. Each VDTA stage is a weak-inversion complementary floating current source with folded, cascoded outputs, because output conductance at the integrating nodes pulls f0 and Q ("Tunable Universal Filter with Current Follower and Transconductance Amplifiers and Study of Parasitic Influences", Jeřábek, Šotner and Vrba, Journal of Electrical Engineering, 2011, Sections 5 and 6).
@@ -149,7 +150,7 @@ The f0 DAC, the Q DAC and the output buffer are not drawn yet; their figures com
 
 ## Real-number model
 
-`model/alpiq_channel.sv` is a timed real-number SystemVerilog model of the channel for chip simulations. It integrates the two node equations of the biquad in fixed steps (parameter `STEP_NS`, in ns; 500 steps a period of f0 keep f0 within 0.2 %). Each stage's current is IB tanh(v/(2 n UT)), clipped at the fold limit, less its output conductance, plus the stage's transcapacitances from its inputs to its outputs, which lower the loop's damping by a fixed share of gm and so show most at high Q. The unused outputs of the stages drive the VCM net, and their current moves the common mode that the stages see through the net's source resistance, the parameter `VCM_OHMS` (in ohm, 0 by default; the model bench sets the 10 kohm of the benches' fixture, which the transistors it is compared with see too, while the channel and THD benches feed VCM through 200 kohm). The damping stage's bias follows the Q DAC's ratio at the Q code and its change with the DAC's input current over the f0 codes. VOUT follows a cubic fit of the buffer's DC curve about VCM (level, gain, square and cube terms), not a gain and a level. Its ports are the channel's: `VIN`, `VCM`, `IREF`, `VDD`, `VSS` and `VOUT` as `real`, `F[5:0]` and `Q[3:0]` as buses. Outside 1.08 to 1.32 V, at a code with an unknown (x or z) bit or one that its parameter file does not hold, or without IREF, it holds its nodes and VOUT at VSS and reports the cause with `$warning`, once each time it arises.
+`model/alpiq_channel.sv` is a timed real-number SystemVerilog model of the channel for chip simulations. It integrates the two node equations of the biquad in fixed steps (parameter `STEP_NS`, in ns; 500 steps a period of f0 keep f0 within 0.2 %). Each stage's current is IB tanh(v/(2 n UT)), clipped at the fold limit, less its output conductance, plus the stage's transcapacitances from its inputs to its outputs, which lower the loop's damping by a fixed share of gm and so show most at high Q. The unused outputs of the stages drive the channel's hold node, which no stage input sees, so the stages see VCM itself whatever its source impedance. The damping stage's bias follows the Q DAC's ratio at the Q code and its change with the DAC's input current over the f0 codes. VOUT follows a cubic fit of the buffer's DC curve about VCM (level, gain, square and cube terms), not a gain and a level. Its ports are the channel's: `VIN`, `VCM`, `IREF`, `VDD`, `VSS` and `VOUT` as `real`, `F[5:0]` and `Q[3:0]` as buses. Outside 1.08 to 1.32 V, at a code with an unknown (x or z) bit or one that its parameter file does not hold, or without IREF, it holds its nodes and VOUT at VSS and reports the cause with `$warning`, once each time it arises.
 
 The model leaves out:
 
@@ -171,7 +172,7 @@ The electrical characteristics give the three comparisons at every corner. At tt
 
 makes the parameters of the 2 kHz code alone (F = 9, Q code 7) in `build/signoff/alpiq.sim.model_typical/spec/model_typical/tt/`, in under a CPU minute at tt: it takes the DAC currents of that code pair, characterises the stage at that pair's biases and runs the model there. Its f0, 2000.7 Hz at tt (model, `signoff sim signoff/alpiq.toml model_typical`), is the row model_f0_typical. With that file the model warns at any other code.
 
-Compile with Icarus Verilog, and set `VCM_OHMS` where you place the model if your VCM net has a source resistance:
+Compile with Icarus Verilog:
 
     iverilog -g2012 -I RUN_FOLDER -o channel.vvp model/alpiq_channel.sv YOUR_BENCH.sv
 

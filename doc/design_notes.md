@@ -52,6 +52,8 @@ With the 1 um strips of 32 before them (95.7 um^2 of gate on the line against 23
 
 The doublet's 1 % point at ss_cold is interpolated from two hand runs of the distortion deck, at 82 and 86 mVpp, because the bench's own transient stopped at 257 us with a time step too small at vcm. The doublet meets the dynamic range but fails the noise row, at most 80 uVrms, at every corner: the PMOS reference's noise reaches the outputs through fold sources of 1.25 IB instead of 0.75 IB (2.6 times its power), and the folds themselves give 1.7 times theirs. It also leaves the fold sources 4.6 UT at ff_cold and the smallest headroom 15.4 mV, and at ss_cold at 1.5 nA its stage bench found no operating point. The noise row binds and the dynamic range is a stretch row, so the single pairs stay, as drawn; the dynamic range stays a listed stretch miss. Larger capacitors with larger currents would raise both, and were not tried.
 
+**Signal current into VCM.** Every unused output (ZN of both first stages, XP of the damping stage) went to VCM, which is also VDTA1's VP and the damping stage's reference, so the outputs' signal currents came back on the inputs through VCM's source impedance. Stepped from 10 kohm to 3 Mohm (`make vcm-impedance`, on the channel with 20 pF and the level-shifted follower, extracted VDTA stage and capacitor), f0 at Q code 7 fell from 2001.6 Hz to 1911.9 Hz at 200 kohm and 1634.1 Hz at 1 Mohm at tt, Q at code 0 from 8.05 to 5.80 and 2.84 at ss_cold, and the spread of f0 over Q codes 0, 7 and 15 rose from 0.72 % to 4.50 % (ff_cold) at 200 kohm and 5.53 % at 250 kohm. The spread over the Q codes (at most 5 %) bounded VCM at 200 kohm, and the Q law (at most 10 %) at about 70 kohm, below what a microwatt reference gives; the effect is gm times the impedance, so higher f0 codes would have bounded it further. A first run of the bench at 10 Mohm also failed at ss_hot, because Q code 15's lower -3 dB point fell below the Q sweep's 300 Hz start. The unused outputs now go to a node of their own, `hold`, held about 0.19 V below VCM by a second instance of the follower with VCM at its input; the node feeds no input, and VCM drives only gates. At tt f0 is 2009.4 Hz with VCM through 10 kohm and 2010.4 Hz through 1 Mohm (`bp`, extracted core, scratch copy with the fixture at 1 Mohm). The hold follower takes 25 nA from a sixth f0 DAC output, IHOLD, and the supply rises from 0.640 to 0.791 uA at tt (`idd`).
+
 ## VDTA
 
 **Damping stage starved at the code extremes.** The damping stage's current IBS = IF (Q+1)/8 spans 0.19 nA (F = 0, Q code 0) to 220 nA (F = 63, Q code 15). At 0.19 nA at ff_hot its NMOS diode sat at 2.7 UT, its PMOS tail copied 1.5 times its target and the pair lost its drain headroom. The stage is sized for the same 1.5 to 110 nA as the first stage instead, which holds every Q code at the 2 kHz code and Q code 7 at every f0 code. Since the unit grew for the 23 pF capacitors (under Capacitor) both stages are checked from 1.5 to 126.5 nA, and codes with (F+1)(Q+1) below 7 or above 512 are outside that range.

@@ -10,6 +10,11 @@ The channel's wire loads are estimated from this floor plan. The VDTA stage (83.
       │  (estimate)  │  │  stage   │      │ first    │      │ damping  │          │  60 x 60   │
       │              │  │ 83 x 70  │      │ 83 x 70  │      │ 83 x 70  │          │ (estimate) │
   140 └──────────────┘  └──────────┘      └──────────┘      └──────────┘          └────────────┘
+                                                                                  ┌────────────┐
+                                                                                  │    hold    │
+                                                                                  │  follower  │
+                                                                                  │  60 x 60   │
+   60                                                                             └────────────┘
   120 ┌─────────┐       ┌─────────────────────┐    ┌─────────────────────┐
       │  Q DAC  │       │         C1          │    │         C2          │
       │ 70 x 60 │       │     139 x 139       │    │     139 x 139       │
@@ -19,7 +24,7 @@ The channel's wire loads are estimated from this floor plan. The VDTA stage (83.
       x: -110    -10    0                    139  149                   289  300      360
 ```
 
-The capacitors sit below the row of VDTA stages, and the DACs and the buffer at its ends. The three stages, 249 um side by side, fit over the capacitors' 289 um. The 23 pF capacitors, 10.2 um wider and taller than the 20 pF ones, lift the stage row, both DACs and the buffer by 10 um and move the buffer 20 um to the right, so ibuf and bp are 20 um longer than with 20 pF and the other routes keep their lengths. Every route between cells runs on Metal2 or Metal3 at the minimum width. The kit's extraction rules give about 0.07 fF/um for such a line to the substrate, so each estimate takes 0.1 fF/um to cover its neighbours as well.
+The capacitors sit below the row of VDTA stages, and the DACs and the buffer at its ends, with the hold follower, a second instance of the buffer's cell, below the buffer. The three stages, 249 um side by side, fit over the capacitors' 289 um. The 23 pF capacitors, 10.2 um wider and taller than the 20 pF ones, lift the stage row, both DACs and the buffer by 10 um and move the buffer 20 um to the right, so ibuf and bp are 20 um longer than with 20 pF and the other routes keep their lengths. Every route between cells runs on Metal2 or Metal3 at the minimum width. The kit's extraction rules give about 0.07 fF/um for such a line to the substrate, so each estimate takes 0.1 fF/um to cover its neighbours as well.
 
 | Net | Route | Length | Load |
 |---|---|---|---|
@@ -30,7 +35,10 @@ The capacitors sit below the row of VDTA stages, and the DACs and the buffer at 
 | ibuf | f0 DAC over the stage row to the buffer | 340 um | 34 fF |
 | lp | VDTA1 ZP, C1 and the VDTA2 first stage's VP | 110 um | 11 fF |
 | bp | both VDTA2 stages, VDTA1 VN, C2 and the buffer's input | 320 um | 32 fF |
-| VCM | the pin, VDTA1, both VDTA2 stages | 400 um | 40 fF |
+| VCM | the pin, VDTA1, both VDTA2 stages and the hold follower's input | 400 um | 40 fF |
+| hold | the unused outputs of the three stages to the hold follower's output | 400 um | 40 fF |
+| ihold | f0 DAC over the stage row to the hold follower | 340 um | 34 fF |
+| xd_hold | the hold follower's XD, as the buffer's XD | 100 um | 10 fF |
 | VIN | the pin to the VDTA2 first stage | 150 um | 15 fF |
 | IREF | the pin to the f0 DAC | 50 um | 5 fF |
 | VOUT | the buffer to the pin | 30 um | 3 fF |
