@@ -7,7 +7,7 @@ Vzp zp cm 0
 Vzn zn cm 0
 
 * Feed the bias line at the f0 code 0 current
-Ibias vdd ibf 1.68n
+Ibias vdd ibf 1.94n
 
 * Place one stage
 Xstage cm cm zp zn ibf vdd 0 vdta_first
@@ -22,6 +22,7 @@ set num_threads=1
 * The four diode strips carry the line's current less what every gate on the line leaks.
 * ngspice's gmin acts on these devices only from the second analysis on, so the first op
 * gives the model's own leakage and the second adds gmin's share.
+let line_current = @ibias[dc]
 foreach analysis first second
   op
   let diode = 4*@n.xstage.xdiode_1.xm1.nsg13_lv_nmos[ids]
@@ -29,8 +30,8 @@ foreach analysis first second
     echo "error: no current in the bias diode"
     quit 1
   end
-  let leakage_{$analysis}_pa = (1.68e-9 - diode)*1e12
-  let leakage_{$analysis}_pct = 100*(1.68e-9 - diode)/1.68e-9
+  let leakage_{$analysis}_pa = (line_current - diode)*1e12
+  let leakage_{$analysis}_pct = 100*(line_current - diode)/line_current
   print leakage_{$analysis}_pa leakage_{$analysis}_pct
 end
 let line_v = v(ibf)

@@ -125,7 +125,7 @@ def table(values, run):
     mean, sigma, low, high = statistics(values)
     first = statistics(values[:30]) if len(values) > 30 else None
     lines = [
-        f"From `{run}` (extracted VDTA stages and capacitors, schematic DACs and buffer, tt, F = 9, Q code 7).",
+        f"From {run} (extracted VDTA stages and capacitors, schematic DACs and followers, tt, F = 9, Q code 7).",
         "",
         "| Samples | Mean f0 | sigma/mean | 95 % interval of sigma/mean |",
         "|---|---|---|---|",
@@ -156,7 +156,7 @@ def main():
     arguments = parser.parse_args()
     try:
         values = read_samples(arguments.folder, arguments.samples)
-        run = "make mismatch" + (f" on {arguments.commit}" if arguments.commit else "")
+        run = "`make mismatch`" + (f" on {arguments.commit}" if arguments.commit else "")
         text = table(values, run)
         print(text)
         if arguments.write:

@@ -4,9 +4,10 @@
 .subckt qdac IIN Q3 Q2 Q1 Q0 IOUT VDD VSS
 
 * Input diode
-* 15 narrow segments of 0.25/10 hold VGS at 5 UT at ff_hot at 1.5 nA (F = 0). Wider or longer
-* stacks lose more IIN to gate tunnelling, which is the gain error of this DAC at ff_hot.
-XINPUT1 IIN IIN input1 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u ; W/L = 1/600
+* 12 narrow segments of 0.25/10 hold VGS at 5.2 UT at ff_hot at 1.94 nA (F = 0). A longer stack
+* lifts the diode so far at F = 63 (124 nA) that IFQ's source leaves saturation at ss_hot, and
+* wider or longer stacks lose more IIN to gate tunnelling, the gain error of this DAC at ff_hot.
+XINPUT1 IIN IIN input1 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u ; W/L = 1/480
 XINPUT2 input1 IIN input2 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XINPUT3 input2 IIN input3 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XINPUT4 input3 IIN input4 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
@@ -17,10 +18,7 @@ XINPUT8 input7 IIN input8 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=
 XINPUT9 input8 IIN input9 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XINPUT10 input9 IIN input10 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XINPUT11 input10 IIN input11 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XINPUT12 input11 IIN input12 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XINPUT13 input12 IIN input13 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XINPUT14 input13 IIN input14 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XINPUT15 input14 IIN VSS VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XINPUT12 input11 IIN VSS VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * Input copy
 XCOPY1 qbias IIN copy1 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u ; same stack, copies IIN
@@ -34,10 +32,7 @@ XCOPY8 copy7 IIN copy8 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.1
 XCOPY9 copy8 IIN copy9 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XCOPY10 copy9 IIN copy10 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XCOPY11 copy10 IIN copy11 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XCOPY12 copy11 IIN copy12 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XCOPY13 copy12 IIN copy13 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XCOPY14 copy13 IIN copy14 VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XCOPY15 copy14 IIN VSS VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XCOPY12 copy11 IIN VSS VSS sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * Unit bias diode
 * Each unit is four 0.6/10 segments, so a unit at 0.19 nA keeps VSG near 5.6 UT at ff_hot.

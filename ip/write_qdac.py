@@ -6,7 +6,7 @@ import sys
 
 from devices import mos, nstack
 
-NSEG = 15
+NSEG = 12
 NW = 0.25
 DIODE_W = 0.585
 
@@ -25,8 +25,9 @@ L.append("")
 L.append(".subckt qdac IIN Q3 Q2 Q1 Q0 IOUT VDD VSS")
 L.append("")
 L.append("* Input diode")
-L.append(f"* {NSEG} narrow segments of {NW:g}/10 hold VGS at 5 UT at ff_hot at 1.5 nA (F = 0). Wider or longer")
-L.append("* stacks lose more IIN to gate tunnelling, which is the gain error of this DAC at ff_hot.")
+L.append(f"* {NSEG} narrow segments of {NW:g}/10 hold VGS at 5.2 UT at ff_hot at 1.94 nA (F = 0). A longer stack")
+L.append("* lifts the diode so far at F = 63 (124 nA) that IFQ's source leaves saturation at ss_hot, and")
+L.append("* wider or longer stacks lose more IIN to gate tunnelling, the gain error of this DAC at ff_hot.")
 L += nstack("input", "IIN", "IIN", NSEG, NW, 10, 1, "W/L = 1/%d" % round(NSEG*10/NW))
 L.append("")
 L.append("* Input copy")

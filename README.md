@@ -1,6 +1,6 @@
 # ALPIQ
 
-ALPIQ is a microwatt band-pass biquad for one channel of a hearing-aid or acoustic-sensing chip on IHP SG13G2. Its centre frequency is set by a 6-bit code and its Q by a 4-bit code, and retuning Q leaves f0 in place. The filter is built from two voltage differencing transconductance amplifiers (VDTAs) and two grounded 23 pF MIM capacitors, with weak-inversion floating current sources biased from nanoampere current DACs. The whole channel draws 0.67 uA from 1.2 V at tt (extracted VDTAs and capacitors, schematic DACs and buffer, from `signoff sim signoff/alpiq.toml idd --corner tt`; the signoff run under Results, on 20 pF and a 1.69 nA unit, gave 0.62 uA).
+ALPIQ is a microwatt band-pass biquad for one channel of a hearing-aid or acoustic-sensing chip on IHP SG13G2. Its centre frequency is set by a 6-bit code and its Q by a 4-bit code, and retuning Q leaves f0 in place. The filter is built from two voltage differencing transconductance amplifiers (VDTAs) and two grounded 23 pF MIM capacitors, with weak-inversion floating current sources biased from nanoampere current DACs. The whole channel draws 0.79 uA from 1.2 V at tt (extracted VDTAs and capacitors, schematic DACs and followers, the signoff run under Results).
 
 The circuit follows the VDTA band-pass biquad of "Electronically Tunable Resistorless Mixed Mode Biquad Filters" (Yeşil and Kaçar, Radioengineering, 2013), Section 2, eq. 8 to 10, with the input on V2. The parasitic analysis of "Tunable Universal Filter with Current Follower and Transconductance Amplifiers and Study of Parasitic Influences" (Jeřábek, Šotner and Vrba, Journal of Electrical Engineering, 2011), Sections 5 and 6, is the reason both floating-current-source outputs are cascoded: output conductance at the integrating nodes would otherwise pull f0 and Q.
 
@@ -42,7 +42,7 @@ Each gm is IB/(2 n UT) in weak inversion, so f0 follows the f0 DAC's current and
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, 0 to 70 C |
 | VIN | analog input, gate only | DC at VCM, 30 mVpp nominal |
-| VCM | reference input | VDD/2 |
+| VCM | reference input, gate only | VDD/2, through at most 1 Mohm (datasheet) |
 | IREF | current input, sunk | 50 nA |
 | F5 to F0 | static digital, f0 code | VSS or VDD |
 | Q3 to Q0 | static digital, Q code | VSS or VDD |

@@ -1,6 +1,6 @@
 # ALPIQ datasheet
 
-ALPIQ is one channel of a band-pass filter bank for a hearing-aid or acoustic-sensing chip on IHP SG13G2. It is a second-order band-pass biquad of two voltage differencing transconductance amplifiers (VDTAs) and two grounded 23 pF MIM capacitors, biased from nanoampere current DACs. You tune its centre frequency with a 6-bit code and its Q with a 4-bit code, and a change of Q leaves f0 in place. It draws about 0.67 uA from 1.2 V.
+ALPIQ is one channel of a band-pass filter bank for a hearing-aid or acoustic-sensing chip on IHP SG13G2. It is a second-order band-pass biquad of two voltage differencing transconductance amplifiers (VDTAs) and two grounded 23 pF MIM capacitors, biased from nanoampere current DACs. You tune its centre frequency with a 6-bit code and its Q with a 4-bit code, and a change of Q leaves f0 in place. It draws about 0.79 uA from 1.2 V.
 
 This guide is for you if you place one channel on a chip: what to connect, how the codes set f0 and Q, what the channel does over the corners, and how to simulate it in a chip-level simulation with its real-number model.
 
@@ -24,24 +24,21 @@ The circuit is the VDTA band-pass biquad of "Electronically Tunable Resistorless
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V; the channel is specified from 0 to 70 C |
 | VIN | analog input, gate only | the signal, DC at VCM, 30 mVpp nominal |
-| VCM | reference input | VDD/2 from the chip's reference, free of supply ripple, with a source impedance of at most 200 kohm (below) |
+| VCM | reference input, gate only | VDD/2 from the chip's reference, free of supply ripple, with a source impedance of at most 1 Mohm (below) |
 | IREF | current input, sunk | 50 nA from a source of high output impedance |
 | F5 to F0 | static digital | the f0 code, VSS or VDD |
 | Q3 to Q0 | static digital | the Q code, VSS or VDD |
 | VOUT | analog output | the next stage, up to 2 pF; DC about 0.19 V below VCM at tt |
 
-VCM is VDTA1's VP and the damping stage's reference, and it takes the signal currents of the unused outputs (ZN of both VDTAs, XP of VDTA2), about 5 nA at Q code 7 and 12 nA at Q code 0 for 30 mVpp in at tt. Through the reference's source impedance they move VCM with the signal, which lowers f0 and the Q at code 0 and spreads f0 over the Q codes. The spread binds first among the specification's rows: drive VCM through at most 200 kohm. At 250 kohm the spread over Q codes 0, 7 and 15 alone reaches 5.2 % at tt and 5.5 % at ff_cold against the row's 5 %.
+VCM is VDTA1's VP, the damping stage's reference and the hold follower's input, and it drives only gates. The stages' unused outputs (ZN of both VDTAs, XP of VDTA2) return their signal currents through a node of their own, `hold`, which a second follower holds about 0.19 V below VCM, so VCM's source impedance no longer feeds the outputs' currents back on the inputs. What is left is the capacitive current of the input devices' gates. Drive VCM through at most 1 Mohm: at 10 Mohm Q at code 0 rises to 9.24 at tt and 9.56 at ff_hot, and the Q law's error passes its 10 %.
 
-| VCM source impedance | f0, Q code 7, tt | Q at code 0, lowest | f0 spread over Q codes 0, 7, 15, largest | THD, Q code 7, tt / ss_cold / ff_hot | VCM's ripple, Q code 7 / 0, tt |
+| VCM source impedance | f0, Q code 7, tt / ss_cold / ff_hot | Q at code 0, tt / ss_cold / ff_hot | f0 spread over Q codes 0, 7, 15, tt / ss_cold / ff_hot | THD, Q code 7 / 0, tt | VCM's ripple, Q code 7 / 0, tt |
 |---|---|---|---|---|---|
-| 10 kohm (the benches' fixture) | 2001.6 Hz | 8.05 (ss_cold) | 0.72 % (ss_cold) | 0.651 / 0.787 / 0.513 % | 0.05 / 0.13 mV |
-| 100 kohm | 1957.6 Hz | 6.79 (ss_cold) | 2.40 % (ff_cold) | 0.620 / 0.746 / 0.489 % | 0.51 / 1.25 mV |
-| 200 kohm | 1911.9 Hz | 5.80 (ss_cold) | 4.50 % (ff_cold) | 0.588 / 0.705 / 0.464 % | 0.99 / 2.44 mV |
-| 250 kohm | 1890.3 Hz | 5.41 (ss_cold) | 5.53 % (ff_cold) | | |
-| 300 kohm | 1869.3 Hz | 5.08 (ss_cold) | 6.50 % (ff_cold) | 0.559 / 0.667 / 0.442 % | 1.44 / 3.56 mV |
-| 1 Mohm | 1634.1 Hz | 2.84 (ss_cold) | 16.6 % (ff_cold) | | |
+| 10 kohm (the benches' fixture) | 2009.4 / 2037.0 / 1918.8 Hz | 8.41 / 8.23 / 8.69 | 0.21 / 0.92 / 0.12 % | 0.654 / 4.21 % | 0.0002 / 0.0005 mV |
+| 1 Mohm | 2010.4 / 2038.1 / 1920.5 Hz | 8.49 / 8.30 / 8.77 | 0.33 / 1.03 / 0.24 % | 0.655 / 4.21 % | 0.016 / 0.052 mV |
+| 10 Mohm | 2020.3 / 2048.3 / 1928.2 Hz | 9.24 / 8.99 / 9.56 | 1.48 / 2.17 / 1.32 % | 0.670 / 4.22 % | 0.158 / 0.509 mV |
 
-These come from `make vcm-impedance` (`signoff sim runs/vcm_impedance.toml`, benches vcm_response, vcm_distortion and vcm_qsweep) on the sources of this datasheet, with the extracted VDTA stage and capacitor and the schematic DACs and buffer: the AC at all five corners from 10 kohm to 3 Mohm, the distortion transients at tt, ss_cold and ff_hot from 10 to 300 kohm (Q code 0 for 10 ms, each checked for settling), and the sixteen-code Q sweep at 200 kohm at tt, whose spread of 4.23 % equals that of the three codes. From 10 to 200 kohm THD falls and the gain of the fundamental at Q code 7 falls by 0.07 to 0.12 dB. The channel and THD benches drive VCM through 200 kohm, where they give -1.34 dB and 0.588 % at tt and -1.47 dB and 0.705 % at ss_cold; the table of characteristics below comes from the 10 kohm of the run that it names. The project's own Q-law row (at most 10 %) does not hold at 200 kohm: Q at code 0 departs from 8/(code+1) by 24 % at tt (the sixteen-code sweep), and the row needs about 70 kohm or less (interpolated from Q codes 0 and 7 of the AC at ss_cold, not run).
+These come from `make vcm-impedance` (`signoff sim runs/vcm_impedance.toml`, benches vcm_response and vcm_distortion) on commit 1f5d8f7, at tt, ss_cold and ff_hot for the AC and at tt for the distortion transients (Q code 0 for 10 ms, each checked for settling), with the extracted VDTA stage and capacitor and the schematic DACs and followers. The channel and THD benches drive VCM through 1 Mohm. Before the hold node, the unused outputs went to VCM, and 250 kohm already spread f0 over the Q codes by 5.5 % (design notes).
 
 ## Codes
 
@@ -116,6 +113,12 @@ These come from `make settling` (`signoff sim runs/settling.toml settling`) at t
 The f0_sigma row judges 30 fixed-seed mismatch samples, which leave a wide interval on the true spread. `make mismatch JOBS=8` runs 200 samples of the same bench, outside CI, and gives the spread with its two-sided 95 % confidence interval from the chi-square distribution.
 
 <!-- mismatch: written by doc/mismatch.py -->
+From `make mismatch` on 1f5d8f7 (extracted VDTA stages and capacitors, schematic DACs and followers, tt, F = 9, Q code 7).
+
+| Samples | Mean f0 | sigma/mean | 95 % interval of sigma/mean |
+|---|---|---|---|
+| 200 | 2002.1 Hz | 1.66 % | 1.51 to 1.84 % |
+| first 30, the seeds of CI | 2008.3 Hz | 1.82 % | 1.45 to 2.44 % |
 <!-- mismatch: end -->
 
 ## Curves
@@ -184,8 +187,6 @@ The figures of these rows at every corner are in the electrical characteristics 
 
 | Row | Limit | What was done |
 |---|---|---|
-| buffer_headroom (the project's own) | at least 0.1 V | three attempts on the level shifter and the input device (design notes); near the top of bp's swing at ff_hot the buffer's input device runs near triode |
-| psrr (stretch) | at least 40 dB | the buffer's supply path dominates; one attempt, a longer PMOS stack, gave 32.2 dB |
-| dynamic_range (stretch) | at least 46 dB | a 1:4 multi-tanh doublet gave 49.3 dB but 85 to 104 uVrms of noise against 80, so the single pairs stay |
+| dynamic_range (stretch) | at least 46 dB | 44.7 dB at ff_cold (model). The 23 pF capacitors and the quieter follower raised it from 43.3 dB; by scaling, 46 dB needs C and the VDTA and DAC currents 1.35 times larger again, about 0.95 uA at tt, past the 0.9 uA that keeps the supply row's margin. A 1:4 multi-tanh doublet gave 49.3 dB but 85 to 104 uVrms of noise against 80, so the single pairs stay |
 
-`signoff/pending` holds these rows.
+`signoff/pending` holds this row.

@@ -22,17 +22,17 @@ These notes keep each failure met while the channel was designed, with its cause
 
 **PSRR at ss_hot.** The channel gives 36.6 dB at 100 Hz at ss_hot (extracted core) against the stretch 40 dB. Feeding the supply ripple to one block at a time (scratch runs of `benches/psrr.sp`), the shares are: output buffer 36.7 dB, VDTA1 60.3 dB, f0 DAC 62.7 dB, reference current 64.5 dB, VDTA2 76.5 dB and Q DAC 134 dB, so the buffer's supply path sets the figure. One attempt, a longer PMOS source and diode stack in the buffer (3 to 5 units), gave 32.2 dB, worse; why was not analysed further. The buffer stays as it was and the row stays a listed stretch miss.
 
-**gmin moved the bias.** ngspice's gmin acts on the PSP devices only from the second analysis on, as a conductance at each gate, and each VDTA bias line drives 896 gates of its strips. At the default 1e-12 that moved the f0 of every analysis after the first by several percent at F = 0. Every configuration that simulates the channel sets `gmin=1e-14`; 1e-15 stopped the supply-ramp transient at ss_cold. The bias line's own gate leakage is real. `make gate-leakage` feeds one stage's IBF with 1.68 nA (F = 0) and compares the diode's channel current with it; with the 2 um strips (under VDTA) the line loses (model's leakage, first analysis / with gmin in a later one):
+**gmin moved the bias.** ngspice's gmin acts on the PSP devices only from the second analysis on, as a conductance at each gate, and each VDTA bias line drives 896 gates of its strips. At the default 1e-12 that moved the f0 of every analysis after the first by several percent at F = 0. Every configuration that simulates the channel sets `gmin=1e-14`; 1e-15 stopped the supply-ramp transient at ss_cold. The bias line's own gate leakage is real. `make gate-leakage` feeds one stage's IBF with 1.94 nA, the unit at F = 0 since the capacitors grew to 23 pF (under Capacitor), and compares the diode's channel current with it; with the 2 um strips (under VDTA) the line loses (model's leakage, first analysis / with gmin in a later one; schematic, `make gate-leakage`):
 
 | Corner | Line voltage | Leakage, first analysis | Leakage with gmin 1e-14 |
 |---|---|---|---|
-| tt | 0.277 V | 14.6 pA (0.87 %) | 17.1 pA (1.02 %) |
-| ss_hot | 0.303 V | 5.5 pA (0.33 %) | 8.2 pA (0.49 %) |
-| ff_cold | 0.244 V | 40.6 pA (2.41 %) | 42.7 pA (2.54 %) |
-| ss_cold | 0.378 V | 5.3 pA (0.32 %) | 8.7 pA (0.52 %) |
-| ff_hot | 0.162 V | 32.3 pA (1.92 %) | 33.7 pA (2.01 %) |
+| tt | 0.282 V | 15.3 pA (0.79 %) | 17.8 pA (0.92 %) |
+| ss_hot | 0.308 V | 5.8 pA (0.30 %) | 8.6 pA (0.44 %) |
+| ff_cold | 0.249 V | 42.5 pA (2.19 %) | 44.7 pA (2.30 %) |
+| ss_cold | 0.383 V | 3.6 pA (0.19 %) | 7.2 pA (0.37 %) |
+| ff_hot | 0.168 V | 34.9 pA (1.80 %) | 36.4 pA (1.88 %) |
 
-With the 1 um strips of 32 before them (95.7 um^2 of gate on the line against 233 um^2 now) the line lost 0.13 % (ss_cold) to 1.03 % (ff_cold) in the first analysis and 0.28 to 1.14 % with gmin. The lines at higher codes carry more current over the same gates, so their share falls as 1/(F+1). Fewer, longer segments would lower the gate count, but unequal strips do not mirror by their width (under VDTA), so every strip on IBF keeps one width.
+With the 1 um strips of 32 before them (95.7 um^2 of gate on the line against 233 um^2 now), fed 1.68 nA, the line lost 0.13 % (ss_cold) to 1.03 % (ff_cold) in the first analysis and 0.28 to 1.14 % with gmin. The lines at higher codes carry more current over the same gates, so their share falls as 1/(F+1). Fewer, longer segments would lower the gate count, but unequal strips do not mirror by their width (under VDTA), so every strip on IBF keeps one width.
 
 **Operating point tolerance.** At the default abstol of 1 pA, the plain operating point and the continuation gave f0 of 2007.9 and 2006.3 Hz at tt, 0.08 % apart, because 1 pA is 0.06 % of the 1.7 nA unit. With `abstol=1e-14` in the `[spice]` options they agree within 0.02 % (`make continuation-check`, extracted VDTA and capacitor): f0 is 2003.7 Hz as the first analysis after loading, 2003.4 Hz from an `ac` after an `op` and 2003.8 Hz by continuation at tt, and 2424.1, 2423.8 and 2424.1 Hz at ff_cold; the integrated noise is 69.999 uVrms at tt and 67.557 and 67.556 uVrms at ff_cold, plain and by continuation. abstol of 1e-15 stopped the supply-ramp transient at ss_cold.
 
@@ -50,7 +50,7 @@ With the 1 um strips of 32 before them (95.7 um^2 of gate on the line against 23
 | ss_cold | 2019.6 / 1982.9 | 0.782 / 0.020 % | 33.9 / 83.5 mVpp | 63.5 / 85.2 uVrms | 44.0 / 49.3 dB | 0.614 / 0.688 uA |
 | ff_hot | 1935.5 / 1876.0 | 0.509 / 0.056 % | 41.9 / 102.0 mVpp | 76.9 / 103.7 uVrms | 44.4 / 49.5 dB | 0.633 / 0.707 uA |
 
-The doublet's 1 % point at ss_cold is interpolated from two hand runs of the distortion deck, at 82 and 86 mVpp, because the bench's own transient stopped at 257 us with a time step too small at vcm. The doublet meets the dynamic range but fails the noise row, at most 80 uVrms, at every corner: the PMOS reference's noise reaches the outputs through fold sources of 1.25 IB instead of 0.75 IB (2.6 times its power), and the folds themselves give 1.7 times theirs. It also leaves the fold sources 4.6 UT at ff_cold and the smallest headroom 15.4 mV, and at ss_cold at 1.5 nA its stage bench found no operating point. The noise row binds and the dynamic range is a stretch row, so the single pairs stay, as drawn; the dynamic range stays a listed stretch miss. Larger capacitors with larger currents would raise both, and were not tried.
+The doublet's 1 % point at ss_cold is interpolated from two hand runs of the distortion deck, at 82 and 86 mVpp, because the bench's own transient stopped at 257 us with a time step too small at vcm. The doublet meets the dynamic range but fails the noise row, at most 80 uVrms, at every corner: the PMOS reference's noise reaches the outputs through fold sources of 1.25 IB instead of 0.75 IB (2.6 times its power), and the folds themselves give 1.7 times theirs. It also leaves the fold sources 4.6 UT at ff_cold and the smallest headroom 15.4 mV, and at ss_cold at 1.5 nA its stage bench found no operating point. The noise row binds and the dynamic range is a stretch row, so the single pairs stay, as drawn; the dynamic range stays a listed stretch miss. Larger capacitors with larger currents raise both: the 23 pF capacitors (under Capacitor) are the first step of that. With them, the folded follower and the hold follower, the model bench gives 44.7 dB at ff_cold and 45.5 dB at tt (the clean-clone `.ci/run` of 1f5d8f7). Scaling C and the VDTA and DAC currents, about 0.44 uA of the 0.79 uA at tt, by k raises the dynamic range by 10 log k, so 46 dB at ff_cold needs k of about 1.35 and about 0.95 uA at tt, past the 0.9 uA that keeps the supply row's margin; it was estimated, not tried.
 
 **Signal current into VCM.** Every unused output (ZN of both first stages, XP of the damping stage) went to VCM, which is also VDTA1's VP and the damping stage's reference, so the outputs' signal currents came back on the inputs through VCM's source impedance. Stepped from 10 kohm to 3 Mohm (`make vcm-impedance`, on the channel with 20 pF and the level-shifted follower, extracted VDTA stage and capacitor), f0 at Q code 7 fell from 2001.6 Hz to 1911.9 Hz at 200 kohm and 1634.1 Hz at 1 Mohm at tt, Q at code 0 from 8.05 to 5.80 and 2.84 at ss_cold, and the spread of f0 over Q codes 0, 7 and 15 rose from 0.72 % to 4.50 % (ff_cold) at 200 kohm and 5.53 % at 250 kohm. The spread over the Q codes (at most 5 %) bounded VCM at 200 kohm, and the Q law (at most 10 %) at about 70 kohm, below what a microwatt reference gives; the effect is gm times the impedance, so higher f0 codes would have bounded it further. A first run of the bench at 10 Mohm also failed at ss_hot, because Q code 15's lower -3 dB point fell below the Q sweep's 300 Hz start. The unused outputs now go to a node of their own, `hold`, held about 0.19 V below VCM by a second instance of the follower with VCM at its input; the node feeds no input, and VCM drives only gates. At tt f0 is 2009.4 Hz with VCM through 10 kohm and 2010.4 Hz through 1 Mohm (`bp`, extracted core, scratch copy with the fixture at 1 Mohm). The hold follower takes 25 nA from a sixth f0 DAC output, IHOLD, and the supply rises from 0.640 to 0.791 uA at tt (`idd`).
 
@@ -111,7 +111,7 @@ The bp and tune figures before are those of the strips' note (under VDTA). With 
 
 **Gate tunnelling.** Gate current of thin-oxide NMOS devices rises from about 0.5 to 10 pA/um^2 between 0.3 and 0.6 V of gate bias, which at 1.5 nA per unit is not negligible. The NMOS stacks were made narrower and the Q DAC diode uses 0.585 um wide segments. The Q DAC still loses about 7 % of its gain at F = 63 at ff_hot.
 
-**IFQ headroom at F = 63.** With the larger unit the Q DAC's input diode, fifteen 0.25/10 um segments in series (W/L 1/600), carries 124 nA at F = 63 and sits at 0.968 V at ss_hot, 45 mV higher than with the 23 stacks. The lower PMOS of each IFQ unit then runs 29 mV into triode (PSP's VDS - VDSsat; +16 mV before), and IFQ falls 2.2 % below IBF1 (0.4 % before), which raises Q by about as much at F = 63 at ss_hot. At tt, ss_cold and ff_cold IFQ stays within 0.3 % of IBF1, and IBF1 and IBF2 keep 0.37 V or more of VDS - VDSsat at every corner tried (an operating point of the tune bench's F = 63 deck at Q code 7 in a scratch copy, extracted VDTA and capacitor, schematic DACs; ss_cold from the ss_hot deck at 0 C). The model takes IFQ from the DAC sweep, so its rows include the loss.
+**IFQ headroom at F = 63.** With the larger unit the Q DAC's input diode, fifteen 0.25/10 um segments in series (W/L 1/600), carries 124 nA at F = 63 and sits at 0.968 V at ss_hot, 45 mV higher than with the 23 stacks. The lower PMOS of each IFQ unit then runs 29 mV into triode (PSP's VDS - VDSsat; +16 mV before), and IFQ falls 2.2 % below IBF1 (0.4 % before), which raises Q by about as much at F = 63 at ss_hot. At tt, ss_cold and ff_cold IFQ stays within 0.3 % of IBF1, and IBF1 and IBF2 keep 0.37 V or more of VDS - VDSsat at every corner tried (an operating point of the tune bench's F = 63 deck at Q code 7 in a scratch copy, extracted VDTA and capacitor, schematic DACs; ss_cold from the ss_hot deck at 0 C). The model takes IFQ from the DAC sweep, so its rows include the loss. The clean-clone `.ci/run` of 1f5d8f7 then failed f0dac_linearity at ss_hot with 0.987 LSB against 0.5, the IFQ loss at F = 63. The input diode is now 12 segments (W/L 1/480) instead of 15, which keeps it at 5.2 UT at ff_hot at F = 0 (153.6 mV, a scratch operating point of the Q DAC alone) and gives 0.047 LSB (f0 DAC) and 0.369 LSB (Q DAC) at ss_hot, and 0.232 and 0.062 LSB at ff_hot (the DAC sweep of `benches/dac_codes.sp` in a scratch configuration, schematic).
 
 **Simulator crash.** Result vectors named after nodes crashed ngspice with a heap error in the DAC bench, so the bench stores its results in vectors of its own names.
 
