@@ -215,7 +215,7 @@ Findings of the review of the revised plan
 Findings of the review of the delivered specification
 -----------------------------------------------------
 
-Every binding row was met at every corner when the model landed. The project was then run on a clean clone, and its own checks were tried against deliberate slips on scratch copies. The findings below that this stage covers are listed with the test or run that covers each; findings 33 and 34 belong to power-down. Figures marked CI come from the clean-clone ``.ci/run`` of 1f5d8f7 (extracted VDTA stages and capacitors, schematic DACs and followers), the others from the single ``signoff sim`` runs that the design notes name.
+Every binding row was met at every corner when the model landed. The project was then run on a clean clone, and its own checks were tried against deliberate slips on scratch copies. The findings below that this stage covers are listed with the test or run that covers each; findings 33 and 34 belong to power-down. Figures marked CI come from the clean-clone ``.ci/run`` of 3a1805d (extracted VDTA stages and capacitors, schematic DACs and followers), the others from the single ``signoff sim`` runs that the design notes name.
 
 .. list-table::
    :header-rows: 1
@@ -250,17 +250,17 @@ Every binding row was met at every corner when the model landed. The project was
      - The follower's XD was set from VSS by two NMOS VGS while OUT follows VCM, so XD - OUT spread by about 0.27 V over the corners: 0.055 V at ff_hot at VCM + 0.12 V, the PMOS source in triode at ss, 3.8 dB of loop gain at a crossing, and VDD to XD of -23 dB at ss_hot, which set the PSRR miss (36.6 dB).
      - Missed a row of the project's own and the stretch PSRR
      - The folded flipped voltage follower of "The flipped voltage follower: a useful cell for low-voltage low-power circuit design" (Carvajal et al., IEEE Transactions on Circuits and Systems I, 2005): XD drives a weak-inversion PMOS shunt from VDD into OUT, so XD = VDD - VSG(shunt); a degenerated PMOS source at XD and a degenerated NMOS sink at OUT; the compensation capacitor from XD to VDD. A new row ``buffer_loop_gain`` (at least 20 dB) judges the smallest DC loop gain over bp's swing.
-     - Rows ``buffer_headroom`` (0.195 V at ss_hot at worst), ``buffer_loop_gain`` (44.8 dB at ff_hot at worst), ``buffer_phase_margin`` (61.2 deg at ss_cold at worst) and the stretch ``psrr`` (48.4 dB at ff_cold at worst, against 36.6 dB before), CI, every corner, three steps of bp's swing; the four crossings in ``doc/crossings.md`` (at least 0.197 V, 37.6 dB and 60.2 deg). The fault ``buffer_source_short`` draws the PMOS source at XD 0.3 um long and fails ``buffer_loop_gain`` (5.8 dB at ff_hot). ``test_loop_steps_report_the_smallest_dc_gain`` runs in both orders.
+     - Rows ``buffer_headroom`` (0.195 V at ss_hot at worst), ``buffer_loop_gain`` (44.8 dB at ff_hot at worst), ``buffer_phase_margin`` (61.2 deg at ss_cold at worst) and the stretch ``psrr`` (48.3 dB at ff_cold at worst, against 36.6 dB before), CI, every corner, three steps of bp's swing; the four crossings in ``doc/crossings.md`` (at least 0.197 V, 37.6 dB and 60.2 deg). The fault ``buffer_source_short`` draws the PMOS source at XD 0.3 um long and fails ``buffer_loop_gain`` (5.8 dB at ff_hot). ``test_loop_steps_report_the_smallest_dc_gain`` runs in both orders.
    * - 25
      - f0 sigma was met inside its own sampling error: 3.26 % over 30 seeds, with a 95 % upper bound of 4.38 %.
      - Yield
      - Every NMOS strip on IBF is 2 um wide: the bias diode and the NMOS tail are four strips of 2 um by 64 segments, the reference copy four of 2 um by 32, each fold sink one of each. Kept at 1 um, the other copies of a 2 um diode copied only 0.72 to 0.89 of their current. ``make mismatch`` records 200 samples outside CI.
-     - Row ``f0_sigma`` (1.82 %, CI); ``make mismatch`` (1.66 % over 200 samples, 95 % interval 1.51 to 1.84 %, on 1f5d8f7, in the datasheet); row ``q_sweep_mismatch`` (3.13 %, worst sample, CI).
+     - Row ``f0_sigma`` (1.53 %, CI); ``make mismatch`` (1.64 % over 200 samples, 95 % interval 1.49 to 1.81 %, on 3a1805d, in the datasheet); row ``q_sweep_mismatch`` (2.83 %, worst sample, CI).
    * - 26
      - Noise had 4 % of margin: 76.9 uVrms at ff_hot against 80.
      - Yield
      - The folded follower with degenerated copies of its bias (its share at ff_hot fell from 33.9 to about 17.8 uV), and both capacitors and the VDTA currents 1.15 times larger (23 pF, a unit of 1.94 nA).
-     - Row ``noise`` (68.2 uVrms at ff_hot at worst, CI).
+     - Row ``noise`` (67.8 uVrms at ff_hot at worst, CI).
    * - 27
      - VCM carried the unused outputs' signal currents, up to about 10 nA at the 1 % THD swing, and the benches fed it through 10 kohm from an ideal source.
      - An unspecified pin
@@ -295,9 +295,9 @@ Every binding row was met at every corner when the model landed. The project was
      - The CPU budget left out what the plan adds: four times every strip's area would make the channel 1.8 to 3.5 times slower.
      - Blocked CI
      - Only the strips on IBF grow, to 2 um, and the reference copy and the fold sinks reach it with fewer strips: 940 devices a stage instead of 780, where the diode and tail alone at 64 segments with 1 um copies would have been 1036. The hold follower and the new fault run on short benches.
-     - ``.ci/run`` of 1f5d8f7: 24 min 7 s and 170.5 CPU minutes on 8 cores, the README's run-time table; bp at tt 15.4 CPU s against 14.0, the channel 234 s against 234 s (design notes).
+     - ``.ci/run`` of 3a1805d: 23 min 49 s and 168.8 CPU minutes on 8 cores, the README's run-time table; bp at tt 15.4 CPU s against 14.0, the channel 234 s against 234 s (design notes).
    * - 36
      - The noise target, the doublet and the current limit could not all hold: 72 uV by scaling alone needed 2.14 times C and IB, and 46 dB of dynamic range 1.97 times.
      - A budget contradiction
      - The doublet is struck. 72 uV comes from the single pairs, with a quieter follower and 1.15 times C and IB. The dynamic range stays a listed stretch miss: 44.7 dB at ff_cold; by scaling, 46 dB needs C and the VDTA and DAC currents 1.35 times larger again, about 0.95 uA at tt, past the 0.9 uA target.
-     - Rows ``noise`` and ``supply_current`` (0.791 uA at tt, CI); the stretch row ``dynamic_range`` (44.7 dB at ff_cold, CI).
+     - Rows ``noise`` and ``supply_current`` (0.792 uA at tt, CI); the stretch row ``dynamic_range`` (44.7 dB at ff_cold, CI).

@@ -50,7 +50,7 @@ Each gm is IB/(2 n UT) in weak inversion, so f0 follows the f0 DAC's current and
 
 ## Codes
 
-f0 is linear in the f0 code, f0 = (F+1) x about 200 Hz at tt (200.1 Hz at F = 0, 2001.6 Hz at F = 9 and 12738 Hz at F = 63 from the tune and bp benches of the signoff run under Results, extracted core), and F = 9 is the 2 kHz code. Code 0 keeps one unit on, so the channel is never dead. Q = 8/(Q+1) for Q codes 0 to 15 (Q = 8 at code 0, Q = 1 at code 7, Q = 0.5 at code 15), independent of F to first order. The peak gain at bp equals Q; VOUT has the buffer's loss of about 1.1 dB after it.
+f0 is linear in the f0 code, f0 = (F+1) x about 200 Hz at tt (199.6 Hz at F = 0, 2009.4 Hz at F = 9 and 13056 Hz at F = 63 from the tune and bp benches of the signoff run under Results, extracted core), and F = 9 is the 2 kHz code. Code 0 keeps one unit on, so the channel is never dead. Q = 8/(Q+1) for Q codes 0 to 15 (Q = 8 at code 0, Q = 1 at code 7, Q = 0.5 at code 15), independent of F to first order. The peak gain at bp equals Q; VOUT has the buffer's loss of about 1.1 dB after it.
 
 The damping stage is sized for 1.5 to 126.5 nA. Codes with (F+1)(Q+1) below 7 or above 512 put its current outside that range, where its diodes and headroom are not guaranteed at the corners. Every Q code is inside the range at the 2 kHz code, and Q code 7 is inside it at every f0 code.
 
@@ -86,40 +86,41 @@ On a fresh machine, these two commands do all the set-up and run the channel at 
 
 ## Results
 
-The table below is written by `doc/results.py` from the `signoff run` of every configuration that `.ci/run` made on a clean clone of the commit named under Continuous integration. The VDTA stages and the capacitors are simulated from their extracted layouts, and the DACs and the buffer from the schematic with the estimated wire loads of the ALPIQ floor plan (`doc/floorplan.md`); rows marked model come from the real-number model. The datasheet (`doc/datasheet.md`) gives every corner.
+The table below is written by `doc/results.py` from the `signoff run` of every configuration that `.ci/run` made on a clean clone of the commit named under Continuous integration. The VDTA stages and the capacitors are simulated from their extracted layouts, and the DACs and both followers from the schematic with the estimated wire loads of the ALPIQ floor plan (`doc/floorplan.md`); rows marked model come from the real-number model. The datasheet (`doc/datasheet.md`) gives every corner.
 
 <!-- results: written by doc/results.py -->
 | Row | Limit | Worst figure | Corner | View | Status |
 |---|---|---|---|---|---|
-| main_f0_typical, BP f0 at the 2 kHz code | 1800 to 2200 Hz | 2001.6 Hz | tt | extracted core | met |
-| main_gain, channel from a supply ramp | -4 to 2 dB | -2.382 dB | ss_hot | extracted core | met at all five corners |
-| f0_low, lowest f0 code | at most 500 Hz | 242.2 Hz | ff_cold | extracted core | met at all five corners |
-| f0_high, highest f0 code | at least 8000 Hz | 10115 Hz | ss_hot | extracted core | met at all five corners |
-| q_sweep_f0_shift, f0 spread over Q codes | at most 5 % | 0.8223 % | ss_cold | extracted core | met at all five corners |
-| q_top, Q at Q code 0 | at least 3.4 | 8.055 | ss_cold | extracted core | met at all five corners |
-| thd, 30 mVpp at 2 kHz | at most 1 % | 0.7866 % | ss_cold | extracted core | met at all five corners |
-| noise, 100 Hz to 20 kHz | at most 80 uVrms | 76.92 uVrms | ff_hot | extracted core | met at all five corners |
-| supply_current, typical | at most 1 uA | 0.6182 uA | tt | extracted core | met |
-| f0_sigma, 30 mismatch samples | at most 0.04 | 0.03252 | tt, sigma/mean of 30 samples | extracted core | met |
-| buffer_phase_margin, 2 pF | at least 45 deg | 59.91 deg | ff_cold | schematic | met at all five corners |
-| model_f0, model against transistors over codes | at most 5 % | 0.9487 % | ss_cold | model | met at all five corners |
-| psrr, 100 Hz | at least 40 dB | 36.58 dB | ss_hot | extracted core | stretch, missed at ss_hot, ss_cold, listed in `signoff/pending` |
-| dynamic_range, model's 1 % THD point over the noise | at least 46 dB | 43.33 dB | ff_cold | model | stretch, missed at tt, ss_hot, ff_cold, ss_cold, ff_hot, listed in `signoff/pending` |
-| f0dac_linearity, all 64 codes | at most 0.5 LSB | 0.2171 LSB | ff_hot | schematic | met at all five corners |
-| qdac_linearity, all 16 codes | at most 0.5 LSB | 0.3360 LSB | ff_hot | schematic | met at all five corners |
-| q_sweep_mismatch, 30 samples over Q codes 0, 7, 15 | at most 5 % | 3.800 % | tt sample 23 | extracted core | met |
-| q_law, Q against 8/(code+1) | at most 10 % | 3.513 % | ff_cold | extracted core | met at all five corners |
-| model_q, model's Q against transistors | at most 3 % | 1.448 % | ff_cold | model | met at all five corners |
-| model_gain, model's peak gain against transistors | at most 0.5 dB | 0.1827 dB | ff_hot | model | met at all five corners |
-| model_f0_typical, the model's 2 kHz code | 1800 to 2200 Hz | 2000.7 Hz | tt | model | met |
-| buffer_headroom, V(XD) - V(OUT) over bp's swing | at least 0.1 V | 0.05484 V | ff_hot | schematic | missed at ff_hot, listed in `signoff/pending` |
-| vdta_headroom, smallest VDS - VDSsat | at least 0 mV | 29.80 mV | ff_cold | schematic | met at all five corners |
-| vdta_diode_bias, smallest diode VGS | at least 5 UT | 5.144 UT | ff_hot | schematic | met at all five corners |
-| vdta_gm, slope factor from gm at 15 nA | 1.1 to 1.6 | 1.269 | ss_cold | extracted | met at all five corners |
-| cint_value, one capacitor at 1 kHz | 18 to 22 pF | 21.99 pF | ss_hot | extracted | met at all five corners |
+| main_f0_typical, BP f0 at the 2 kHz code | 1800 to 2200 Hz | 2009.4 Hz | tt | extracted core | met |
+| main_gain, channel from a supply ramp | -4 to 2 dB | -2.227 dB | ss_hot | extracted core | met at all five corners |
+| f0_low, lowest f0 code | at most 500 Hz | 239.7 Hz | ff_cold | extracted core | met at all five corners |
+| f0_high, highest f0 code | at least 8000 Hz | 10337 Hz | ss_hot | extracted core | met at all five corners |
+| q_sweep_f0_shift, f0 spread over Q codes | at most 5 % | 0.9196 % | ss_cold | extracted core | met at all five corners |
+| q_top, Q at Q code 0 | at least 3.4 | 8.206 | ss_cold | extracted core | met at all five corners |
+| thd, 30 mVpp at 2 kHz | at most 1 % | 0.7896 % | ss_cold | extracted core | met at all five corners |
+| noise, 100 Hz to 20 kHz | at most 80 uVrms | 67.82 uVrms | ff_hot | extracted core | met at all five corners |
+| supply_current, typical | at most 1 uA | 0.7923 uA | tt | extracted core | met |
+| f0_sigma, 30 mismatch samples | at most 0.04 | 0.01527 | tt, sigma/mean of 30 samples | extracted core | met |
+| buffer_phase_margin, 2 pF | at least 45 deg | 61.24 deg | ss_cold | schematic | met at all five corners |
+| model_f0, model against transistors over codes | at most 5 % | 2.025 % | ss_cold | model | met at all five corners |
+| psrr, 100 Hz | at least 40 dB | 48.30 dB | ff_cold | extracted core | met at all five corners |
+| dynamic_range, model's 1 % THD point over the noise | at least 46 dB | 44.67 dB | ff_cold | model | stretch, missed at tt, ss_hot, ff_cold, ss_cold, ff_hot, listed in `signoff/pending` |
+| f0dac_linearity, all 64 codes | at most 0.5 LSB | 0.2318 LSB | ff_hot | schematic | met at all five corners |
+| qdac_linearity, all 16 codes | at most 0.5 LSB | 0.3688 LSB | ss_hot | schematic | met at all five corners |
+| q_sweep_mismatch, 30 samples over Q codes 0, 7, 15 | at most 5 % | 2.830 % | tt sample 22 | extracted core | met |
+| q_law, Q against 8/(code+1) | at most 10 % | 5.949 % | ff_cold | extracted core | met at all five corners |
+| model_q, model's Q against transistors | at most 3 % | 2.138 % | ss_cold | model | met at all five corners |
+| model_gain, model's peak gain against transistors | at most 0.5 dB | 0.1670 dB | ss_cold | model | met at all five corners |
+| model_f0_typical, the model's 2 kHz code | 1800 to 2200 Hz | 2008.0 Hz | tt | model | met |
+| buffer_headroom, V(XD) - V(OUT) over bp's swing | at least 0.1 V | 0.1950 V | ss_hot | schematic | met at all five corners |
+| buffer_loop_gain, DC loop gain over bp's swing | at least 20 dB | 44.81 dB | ff_hot | schematic | met at all five corners |
+| vdta_headroom, smallest VDS - VDSsat | at least 0 mV | 29.34 mV | ff_cold | schematic | met at all five corners |
+| vdta_diode_bias, smallest diode VGS | at least 5 UT | 5.134 UT | ff_hot | schematic | met at all five corners |
+| vdta_gm, slope factor from gm at 15 nA | 1.1 to 1.6 | 1.260 | ss_cold | extracted | met at all five corners |
+| cint_value, one capacitor at 1 kHz | 20.7 to 25.3 pF | 25.28 pF | ss_hot | extracted | met at all five corners |
 <!-- results: end -->
 
-The rows from f0dac_linearity down are the project's own. Both drawn cells pass DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen, and `signoff/layout.toml` runs the kit's KLayout LVS and the project's LU.b and wide-metal check on both. The planted faults are caught: the f0 DAC writer's crossed bits by main_f0_typical, its divider of four stacks by model_f0_typical, the capacitor's plates exchanged by LVS in both tools, the VDTA stage's tie strips drawn at one height by LU.b, and the capacitor's ring drawn 0.5 um from its lower plate by the wide-metal check. `signoff/pending` lists what is open, each with its figure.
+The rows from f0dac_linearity down are the project's own. Both drawn cells pass DRC in the kit's KLayout deck and LVS in signoff's Magic and netgen, and `signoff/layout.toml` runs the kit's KLayout LVS and the project's LU.b and wide-metal check on both. The planted faults are caught: the f0 DAC writer's crossed bits by main_f0_typical, its divider of four stacks by model_f0_typical, the follower's PMOS source drawn 0.3 um long by buffer_loop_gain, the capacitor's plates exchanged by LVS in both tools, the VDTA stage's tie strips drawn at one height by LU.b, and the capacitor's ring drawn 0.5 um from its lower plate by the wide-metal check. `signoff/pending` lists what is open, each with its figure.
 
 The band-pass response at all sixteen Q codes at tt keeps its peak at 2 kHz while the peak gain follows Q from -7 to +17 dB (drawn by `doc/plots.py` from the Q sweep of the same run):
 
@@ -129,34 +130,34 @@ The band-pass response at all sixteen Q codes at tt keeps its peak at 2 kHz whil
 
 `.ci/run` installs what it uses, runs the tests, builds the netlists and layouts from source, runs `signoff run` on each configuration in `signoff/` (the small ones beside the channel's), prints `signoff/pending`, and ends with its wall time and the CPU time of everything it ran.
 
-The run that the tables of this README and of the datasheet come from was `.ci/run` on a clean clone of commit 25108ab with an empty HOME, on 8 cores: it took 23 min 36 s and 170.3 CPU minutes, with SIGNOFF OPEN for `alpiq` (only listed items open) and SIGNOFF PASS for `cint`, `layout`, `vdta_bias` and `vdta_first`, and every planted fault caught. No bench at any corner used more than a third of its time-out. On a machine of 2 cores the same 170 CPU minutes come to about 85 minutes, an estimate that was not run.
+The run that the tables of this README and of the datasheet come from was `.ci/run` on a clean clone of commit 3a1805d with an empty HOME, on 8 cores: it took 23 min 49 s and 168.8 CPU minutes by its own count, with SIGNOFF PASS for `alpiq` (its one open item, the stretch row dynamic_range, gates nothing), `cint`, `layout`, `vdta_bias` and `vdta_first`, and every planted fault caught. No bench at any corner used more than a third of its time-out. On a machine of 2 cores the same 169 CPU minutes come to about 85 minutes, an estimate that was not run.
 
 Minutes of one core that each bench took at each corner in that run, from the times of its run logs. The 30 mismatch samples of a row are given as (+N) in the tt column, and the faults' reruns are not counted.
 
 <!-- run times: written by doc/results.py -->
 | Configuration | Bench | tt | ss_hot | ff_cold | ss_cold | ff_hot | Total |
 |---|---|---|---|---|---|---|---|
-| alpiq | bp | 0.5 (+6.2) |  |  |  |  | 6.8 |
+| alpiq | bp | 0.4 (+6.5) |  |  |  |  | 6.9 |
 | alpiq | buffer_dc | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| alpiq | buffer_loop | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
-| alpiq | channel | 4.9 | 4.5 | 4.5 | 5.0 | 4.3 | 23.2 |
+| alpiq | buffer_loop | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| alpiq | channel | 4.7 | 4.5 | 4.7 | 4.9 | 4.5 | 23.2 |
 | alpiq | idd | 0.4 |  |  |  |  | 0.4 |
-| alpiq | model | 8.1 | 11.0 | 10.9 | 12.0 | 10.3 | 52.2 |
+| alpiq | model | 7.5 | 10.9 | 10.9 | 11.8 | 10.7 | 51.8 |
 | alpiq | model_typical | 0.5 |  |  |  |  | 0.5 |
-| alpiq | noise | 0.5 | 0.7 | 0.7 | 0.6 | 0.6 | 3.0 |
-| alpiq | psrr | 0.3 | 0.7 | 0.6 | 0.7 | 0.7 | 3.0 |
-| alpiq | qsweep | 3.7 | 9.3 | 9.2 | 9.4 | 9.6 | 41.3 |
-| alpiq | qsweep_mismatch | (+20.9) |  |  |  |  | 20.9 |
-| alpiq | thd | 1.9 | 2.1 | 2.1 | 2.1 | 1.8 | 10.0 |
-| alpiq | tune | 0.9 | 1.6 | 1.3 | 1.3 | 1.2 | 6.2 |
+| alpiq | noise | 0.5 | 0.7 | 0.7 | 0.7 | 0.7 | 3.4 |
+| alpiq | psrr | 0.3 | 0.7 | 0.7 | 0.7 | 0.6 | 3.0 |
+| alpiq | qsweep | 3.3 | 9.7 | 9.6 | 9.6 | 9.6 | 41.9 |
+| alpiq | qsweep_mismatch | (+19.5) |  |  |  |  | 19.5 |
+| alpiq | thd | 1.6 | 1.9 | 2.0 | 2.1 | 1.9 | 9.5 |
+| alpiq | tune | 0.8 | 1.6 | 1.3 | 1.3 | 1.4 | 6.4 |
 | cint | cint_value | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| layout | klayout_lvs_cint | 0.2 |  |  |  |  | 0.2 |
-| layout | klayout_lvs_vdta_first | 0.3 |  |  |  |  | 0.3 |
+| layout | klayout_lvs_cint | 0.1 |  |  |  |  | 0.1 |
+| layout | klayout_lvs_vdta_first | 0.2 |  |  |  |  | 0.2 |
 | layout | rules_cint | 0.0 |  |  |  |  | 0.0 |
 | layout | rules_vdta_first | 0.0 |  |  |  |  | 0.0 |
-| vdta_bias | vdta_dc | 0.5 | 0.6 | 0.6 | 0.8 | 0.3 | 2.8 |
+| vdta_bias | vdta_dc | 0.5 | 0.5 | 0.5 | 0.7 | 0.2 | 2.4 |
 | vdta_first | vdta_gm | 0.2 | 0.2 | 0.2 | 0.3 | 0.2 | 1.1 |
-| all | | | | | | | 172.1 |
+| all | | | | | | | 170.5 |
 <!-- run times: end -->
 
 ## Documents

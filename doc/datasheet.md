@@ -60,42 +60,43 @@ The damping stage is sized for 1.5 to 126.5 nA. Codes with (F+1)(Q+1) below 7 or
 
 ## Electrical characteristics
 
-Every figure comes from `.ci/run` on a clean clone of commit 25108ab (23 min 36 s on 8 cores), which runs `signoff run` on `signoff/alpiq.toml` and, where named, on `signoff/vdta_first.toml`, `signoff/cint.toml` and `signoff/vdta_bias.toml`, and is written into this table by `doc/results.py`; the circuits and benches of that commit are those of this datasheet. "Extracted" means the VDTA stages and the capacitors from their extracted layouts, with the DACs and the buffer from the schematic and estimated wire loads; "model" means the real-number model. Typical is tt (1.2 V, 27 C); minimum and maximum are over the five corners tt, ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner that gives each.
+Every figure comes from `.ci/run` on a clean clone of commit 3a1805d (23 min 49 s on 8 cores), which runs `signoff run` on `signoff/alpiq.toml` and, where named, on `signoff/vdta_first.toml`, `signoff/cint.toml` and `signoff/vdta_bias.toml`, and is written into this table by `doc/results.py`; the circuits and benches of that commit are those of this datasheet. "Extracted" means the VDTA stages and the capacitors from their extracted layouts, with the DACs and both followers from the schematic and estimated wire loads; "model" means the real-number model. Typical is tt (1.2 V, 27 C); minimum and maximum are over the five corners tt, ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), with the corner that gives each.
 
 <!-- characteristics: written by doc/results.py -->
 | Parameter | Condition | Min | Typ | Max | Limit | View |
 |---|---|---|---|---|---|---|
-| f0 at the 2 kHz code | F = 9, Q code 7 | 1591.6 Hz (ss_hot) | 2001.6 Hz | 2421.6 Hz (ff_cold) | 1800 to 2200 Hz at tt | extracted |
-| f0 at the lowest code | F = 0 | 158.0 Hz (ss_hot) | 200.1 Hz | 242.2 Hz (ff_cold) | at most 500 Hz | extracted |
-| f0 at the highest code | F = 63 | 10115 Hz (ss_hot) | 12738 Hz | 15483 Hz (ff_cold) | at least 8000 Hz | extracted |
-| Q at the top setting | Q code 0, F = 9 | 8.05 (ss_cold) | 8.24 | 8.46 (ff_hot) | at least 3.4 | extracted |
-| Departure of Q from 8/(Q+1) | all 16 Q codes, F = 9 | 1.94 % (ss_cold) | 3.08 % | 3.51 % (ff_cold) | at most 10 % | extracted |
-| Spread of f0 over the Q codes | all 16 Q codes, F = 9 | 0.019 % (ff_hot) | 0.099 % | 0.82 % (ss_cold) | at most 5 % | extracted |
-| Gain VOUT/VIN at 2 kHz | 30 mVpp, F = 9, Q code 7, from a supply ramp | -2.38 dB (ss_hot) | -1.27 dB | -1.09 dB (ff_hot) | -4 to 2 dB | extracted |
-| VOUT below VCM | DC, F = 9, Q code 7 | 0.136 V (ff_hot) | 0.188 V | 0.229 V (ss_cold) |  | extracted |
+| f0 at the 2 kHz code | F = 9, Q code 7 | 1599.7 Hz (ss_hot) | 2009.4 Hz | 2440.0 Hz (ff_cold) | 1800 to 2200 Hz at tt | extracted |
+| f0 at the lowest code | F = 0 | 158.2 Hz (ss_hot) | 199.6 Hz | 239.7 Hz (ff_cold) | at most 500 Hz | extracted |
+| f0 at the highest code | F = 63 | 10337 Hz (ss_hot) | 13056 Hz | 15904 Hz (ff_cold) | at least 8000 Hz | extracted |
+| Q at the top setting | Q code 0, F = 9 | 8.21 (ss_cold) | 8.35 | 8.56 (ff_cold) | at least 3.4 | extracted |
+| Departure of Q from 8/(Q+1) | all 16 Q codes, F = 9 | 3.84 % (ss_cold) | 4.88 % | 5.95 % (ff_cold) | at most 10 % | extracted |
+| Spread of f0 over the Q codes | all 16 Q codes, F = 9 | 0.19 % (ss_hot) | 0.21 % | 0.92 % (ss_cold) | at most 5 % | extracted |
+| Gain VOUT/VIN at 2 kHz | 30 mVpp, F = 9, Q code 7, from a supply ramp | -2.23 dB (ss_hot) | -1.19 dB | -1.02 dB (ff_hot) | -4 to 2 dB | extracted |
+| VOUT below VCM | DC, F = 9, Q code 7 | 0.141 V (ff_hot) | 0.182 V | 0.216 V (ss_cold) |  | extracted |
 | THD at VOUT | 30 mVpp at 2 kHz, F = 9, Q code 7 | 0.44 % (ss_hot) | 0.65 % | 0.79 % (ss_cold) | at most 1 % | extracted |
-| Output noise | 100 Hz to 20 kHz, F = 9, Q code 7 | 63.5 uVrms (ss_cold) | 70.0 uVrms | 76.9 uVrms (ff_hot) | at most 80 uVrms | extracted |
-| Supply current | F = 9, Q code 7, IREF included |  | 0.618 uA |  | at most 1.0 uA, tt | extracted |
-| PSRR | 100 Hz, F = 9, Q code 7 | 36.6 dB (ss_hot) | 56.4 dB | 58.7 dB (ff_cold) | at least 40 dB (stretch) | extracted |
-| Buffer loop phase margin | 2 pF, input over bp's swing | 59.9 deg (ff_cold) | 62.1 deg | 70.2 deg (ss_hot) | at least 45 deg | schematic |
-| Buffer headroom V(XD) - V(OUT) | input over bp's swing | 0.055 V (ff_hot) | 0.27 V | 0.48 V (ss_cold) | at least 0.1 V | schematic |
-| f0 DAC INL | all 64 codes | 0.034 LSB (ss_cold) | 0.069 LSB | 0.22 LSB (ff_hot) | at most 0.5 LSB | schematic |
-| Q DAC INL | all 16 codes | 0.13 LSB (ff_cold) | 0.16 LSB | 0.34 LSB (ff_hot) | at most 0.5 LSB | schematic |
-| Model against transistors, BP peak | F = 0, 3, 9, 21, 42, 63 at Q code 7; Q codes 0, 15 at F = 9 | 0.77 % (ff_hot) | 0.94 % | 0.95 % (ss_cold) | at most 5 % | model |
-| Model against transistors, Q | the same codes | 0.78 % (ss_hot) | 0.97 % | 1.4 % (ff_cold) | at most 3 % | model |
-| Model against transistors, peak gain | the same codes | 0.063 dB (ss_hot) | 0.070 dB | 0.18 dB (ff_hot) | at most 0.5 dB | model |
-| Model's 2 kHz code | F = 9, Q code 7 |  | 2000.7 Hz |  | 1800 to 2200 Hz at tt | model |
-| Input at 1 % THD | 2 kHz, F = 9, Q code 7 | 32.7 mVpp (ss_cold) | 37.0 mVpp | 46.2 mVpp (ss_hot) |  | model |
-| Dynamic range | 1 % THD output over the output noise | 43.3 dB (ff_cold) | 44.1 dB | 44.5 dB (ss_hot) | at least 46 dB (stretch) | model and extracted |
-| Capacitor | one cint at 1 kHz | 18.013 pF (ff_cold) | 19.999 pF | 21.987 pF (ss_hot) | 18 to 22 pF; 19.58 to 20.38 pF at tt | extracted |
-| VDTA stage slope factor | gm at 15 nA against IB/(2 n UT) | 1.269 (ss_cold) | 1.276 | 1.286 (ff_hot) | 1.1 to 1.6 | extracted |
-| VDTA headroom | smallest VDS - VDSsat, 1.5 and 110 nA | 29.8 mV (ff_cold) | 41.2 mV | 52.6 mV (ss_hot) | at least 0 mV | schematic |
-| VDTA diode bias | smallest diode VGS at 1.5 nA | 5.14 UT (ff_hot) | 9.79 UT | 14.0 UT (ss_cold) | at least 5 UT | schematic |
-| f0 spread from mismatch | 30 fixed-seed samples, tt, F = 9 |  | 3.25 % sigma/mean |  | at most 4 % | extracted |
-| f0 shift over Q codes 0, 7, 15 under mismatch | 30 samples, tt, worst sample |  | 3.80 % |  | at most 5 % | extracted |
+| Output noise | 100 Hz to 20 kHz, F = 9, Q code 7 | 55.4 uVrms (ss_cold) | 60.1 uVrms | 67.8 uVrms (ff_hot) | at most 80 uVrms | extracted |
+| Supply current | F = 9, Q code 7, IREF included |  | 0.792 uA |  | at most 1.0 uA, tt | extracted |
+| PSRR | 100 Hz, F = 9, Q code 7 | 48.3 dB (ff_cold) | 50.1 dB | 63.3 dB (ss_hot) | at least 40 dB (stretch) | extracted |
+| Buffer loop phase margin | 2 pF, input over bp's swing | 61.2 deg (ss_cold) | 67.2 deg | 74.5 deg (ff_cold) | at least 45 deg | schematic |
+| Buffer headroom V(XD) - V(OUT) | input over bp's swing | 0.19 V (ss_hot) | 0.31 V | 0.42 V (ff_cold) | at least 0.1 V | schematic |
+| Buffer DC loop gain | input over bp's swing | 44.8 dB (ff_hot) | 62.6 dB | 69.9 dB (ss_cold) | at least 20 dB | schematic |
+| f0 DAC INL | all 64 codes | 0.038 LSB (ss_cold) | 0.079 LSB | 0.23 LSB (ff_hot) | at most 0.5 LSB | schematic |
+| Q DAC INL | all 16 codes | 0.062 LSB (ff_hot) | 0.27 LSB | 0.37 LSB (ss_hot) | at most 0.5 LSB | schematic |
+| Model against transistors, BP peak | F = 0, 3, 9, 21, 42, 63 at Q code 7; Q codes 0, 15 at F = 9 | 1.1 % (ff_hot) | 1.6 % | 2.0 % (ss_cold) | at most 5 % | model |
+| Model against transistors, Q | the same codes | 1.3 % (ss_hot) | 1.6 % | 2.1 % (ss_cold) | at most 3 % | model |
+| Model against transistors, peak gain | the same codes | 0.10 dB (ss_hot) | 0.13 dB | 0.17 dB (ss_cold) | at most 0.5 dB | model |
+| Model's 2 kHz code | F = 9, Q code 7 |  | 2008.0 Hz |  | 1800 to 2200 Hz at tt | model |
+| Input at 1 % THD | 2 kHz, F = 9, Q code 7 | 33.6 mVpp (ff_cold) | 37.1 mVpp | 46.2 mVpp (ss_hot) |  | model |
+| Dynamic range | 1 % THD output over the output noise | 44.7 dB (ff_cold) | 45.5 dB | 45.8 dB (ff_hot) | at least 46 dB (stretch) | model and extracted |
+| Capacitor | one cint at 1 kHz | 20.719 pF (ff_cold) | 23.000 pF | 25.283 pF (ss_hot) | 20.7 to 25.3 pF; 22.54 to 23.46 pF at tt | extracted |
+| VDTA stage slope factor | gm at 15 nA against IB/(2 n UT) | 1.260 (ss_cold) | 1.269 | 1.286 (ff_hot) | 1.1 to 1.6 | extracted |
+| VDTA headroom | smallest VDS - VDSsat, 1.5 and 126.5 nA | 29.3 mV (ff_cold) | 40.7 mV | 52.2 mV (ss_hot) | at least 0 mV | schematic |
+| VDTA diode bias | smallest diode VGS at 1.5 nA | 5.13 UT (ff_hot) | 9.79 UT | 14.0 UT (ss_cold) | at least 5 UT | schematic |
+| f0 spread from mismatch | 30 fixed-seed samples, tt, F = 9 |  | 1.53 % sigma/mean |  | at most 4 % | extracted |
+| f0 shift over Q codes 0, 7, 15 under mismatch | 30 samples, tt, worst sample |  | 2.83 % |  | at most 5 % | extracted |
 <!-- characteristics: end -->
 
-f0 at the 2 kHz code is the Q sweep's case at Q code 7, which is the bp bench's circuit, at every corner. The dynamic range takes the model's 1 % THD point and the transistors' noise from `.noise` at the same corner. The transistors' own distortion transients reach 1 % THD at 37.21 mVpp at tt (`make dynamic-range`, outside CI, with the VDTA stage from the schematic, on the sources of this datasheet), a check on the model's point in the table.
+f0 at the 2 kHz code is the Q sweep's case at Q code 7, which is the bp bench's circuit, at every corner. The dynamic range takes the model's 1 % THD point and the transistors' noise from `.noise` at the same corner. The transistors' own distortion transients reach 1 % THD at 37.23 mVpp at tt, with 60.2 uVrms of noise a dynamic range of 45.48 dB (`make dynamic-range`, outside CI, with the VDTA stage from the schematic and VCM through 1 Mohm, on commit 3a1805d), a check on the model's point in the table.
 
 ## Start-up and settling
 
@@ -113,12 +114,12 @@ These come from `make settling` (`signoff sim runs/settling.toml settling`) at t
 The f0_sigma row judges 30 fixed-seed mismatch samples, which leave a wide interval on the true spread. `make mismatch JOBS=8` runs 200 samples of the same bench, outside CI, and gives the spread with its two-sided 95 % confidence interval from the chi-square distribution.
 
 <!-- mismatch: written by doc/mismatch.py -->
-From `make mismatch` on 1f5d8f7 (extracted VDTA stages and capacitors, schematic DACs and followers, tt, F = 9, Q code 7).
+From `make mismatch` on 3a1805d (extracted VDTA stages and capacitors, schematic DACs and followers, tt, F = 9, Q code 7).
 
 | Samples | Mean f0 | sigma/mean | 95 % interval of sigma/mean |
 |---|---|---|---|
-| 200 | 2002.1 Hz | 1.66 % | 1.51 to 1.84 % |
-| first 30, the seeds of CI | 2008.3 Hz | 1.82 % | 1.45 to 2.44 % |
+| 200 | 2005.5 Hz | 1.64 % | 1.49 to 1.81 % |
+| first 30, the seeds of CI | 2009.0 Hz | 1.53 % | 1.22 to 2.05 % |
 <!-- mismatch: end -->
 
 ## Curves
@@ -169,11 +170,11 @@ The model includes `alpiq_parameters.svh`, which you make for a corner with
 
 and find in `build/signoff/alpiq.sim.model/spec/model/tt/`; a whole `make signoff` leaves the files of all five corners in `build/signoff/alpiq/spec/model/`. The bench sweeps both DACs over every f0 and Q code (the same sweep gives the rows f0dac_linearity and qdac_linearity), takes each stage's large-signal curve at five bias currents, its output conductances and transcapacitances, the node capacitances and the buffer's curve from block simulations of the same netlists at that corner, adds the estimated wire loads of lp and bp from the channel's netlist, and then compares the model with the transistors' AC at F = 0, 3, 9, 21, 42 and 63 with Q code 7 and at Q codes 0 and 15 with F = 9: on f0 (row model_f0), on Q (row model_q) and on the peak gain from VIN to VOUT (row model_gain). It takes about 8 CPU minutes at tt and 12 at ss_cold.
 
-The electrical characteristics give the three comparisons at every corner. At tt and at ss_cold the largest error of each lies at F = 63 (the bench's log of `signoff sim signoff/alpiq.toml model` at both corners, on the sources of this datasheet: the model against the extracted VDTA stages and capacitors with the schematic DACs and buffer), where the buffer's frequency response, which the model leaves out, lifts the transistors' response.
+The electrical characteristics give the three comparisons at every corner. At tt and at ss_cold the largest error of each lies at F = 63 (the bench's log of `signoff sim signoff/alpiq.toml model` at both corners, on the sources of this datasheet: the model against the extracted VDTA stages and capacitors with the schematic DACs and followers), where the buffer's frequency response, which the model leaves out, lifts the transistors' response.
 
     make model_typical
 
-makes the parameters of the 2 kHz code alone (F = 9, Q code 7) in `build/signoff/alpiq.sim.model_typical/spec/model_typical/tt/`, in under a CPU minute at tt: it takes the DAC currents of that code pair, characterises the stage at that pair's biases and runs the model there. Its f0, 2000.7 Hz at tt (model, `signoff sim signoff/alpiq.toml model_typical`), is the row model_f0_typical. With that file the model warns at any other code.
+makes the parameters of the 2 kHz code alone (F = 9, Q code 7) in `build/signoff/alpiq.sim.model_typical/spec/model_typical/tt/`, in under a CPU minute at tt: it takes the DAC currents of that code pair, characterises the stage at that pair's biases and runs the model there. Its f0, 2008.0 Hz at tt (model, the `.ci/run` of 3a1805d), is the row model_f0_typical. With that file the model warns at any other code.
 
 Compile with Icarus Verilog:
 

@@ -196,3 +196,5 @@ Figures in this section are CPU seconds of one `signoff sim signoff/alpiq.toml B
 **Layout checks at every corner.** In the first CI run of `signoff/layout.toml`, signoff ran each command bench at all five corners although each carries `no_corners`, so the kit's KLayout LVS of both cells ran five times (about 3 CPU minutes). No corner bears on these checks, so the configuration now lists the typical corner alone.
 
 **qsweep near a third of its time-out.** In the same run qsweep took 9.2 to 9.7 minutes at each corner but tt, against 10 minutes, a third of signoff's default time-out, because every Q code takes the steps from 27 C. Its entry now sets a time-out of 40 minutes; in the run that the README cites it took at most 9.6 minutes.
+
+**The margins within the budget.** The 2 um strips add 160 devices to each stage (940 against 780), and the hold follower and the sixth DAC output about 40 to the channel. The clean-clone `.ci/run` of 3a1805d took 23 min 49 s and 168.8 CPU minutes on 8 cores against 23 min 36 s and 170.3 for 25108ab: bp at tt 0.4 minutes with its 30 samples 6.5 (6.2 before), the channel 4.5 to 4.9 a corner, qsweep 9.6 to 9.7 a corner but tt, the model 7.5 to 11.8, and qsweep_mismatch 19.5 (20.9 before). The new fault reruns buffer_loop, about a second a corner.
