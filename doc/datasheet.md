@@ -105,9 +105,9 @@ The channel needs no start-up circuit: it starts from the supply ramp with every
 | Q code | Settling within 1 mV, tt | ss_cold | VOUT's swing about its level on the way, tt |
 |---|---|---|---|
 | 7 (Q = 1) | 2.7 ms | 2.6 ms | 37 mVpp |
-| 0 (Q = 8) | 14.9 ms | 14.7 ms | 579 mVpp |
+| 0 (Q = 8) | 15.0 ms | 14.9 ms | 596 mVpp |
 
-These come from `make settling` (`signoff sim runs/settling.toml settling`) at tt and ss_cold, on the extracted VDTA stage and capacitor with the schematic DACs and buffer, at the 2 kHz code. The channel bench itself measures from 4 ms on, at Q code 7.
+These come from `make settling` (`signoff sim runs/settling.toml settling`) at tt and ss_cold on commit 3a1805d, on the extracted VDTA stage and capacitor with the schematic DACs and followers, at the 2 kHz code. The channel bench itself measures from 4 ms on, at Q code 7.
 
 ## f0 under mismatch
 
