@@ -301,3 +301,8 @@ Every binding row was met at every corner when the model landed. The project was
      - A budget contradiction
      - The doublet is struck. 72 uV comes from the single pairs, with a quieter follower and 1.15 times C and IB. The dynamic range stays a listed stretch miss: 44.7 dB at ff_cold; by scaling, 46 dB needs C and the VDTA and DAC currents 1.35 times larger again, about 0.95 uA at tt, past the 0.9 uA target.
      - Rows ``noise`` and ``supply_current`` (0.792 uA at tt, CI); the stretch row ``dynamic_range`` (44.7 dB at ff_cold, CI).
+   * - 37
+     - The Q law was claimed at every f0 code; its row named no reference.
+     - A false claim
+     - Stated at the 2 kHz code only; the row names Q at code 7.
+     - No bench: ``qsweep`` runs at F = 9.

@@ -50,7 +50,7 @@ Each gm is IB/(2 n UT) in weak inversion, so f0 follows the f0 DAC's current and
 
 ## Codes
 
-f0 is linear in the f0 code, f0 = (F+1) x about 200 Hz at tt (199.6 Hz at F = 0, 2009.4 Hz at F = 9 and 13056 Hz at F = 63 from the tune and bp benches of the signoff run under Results, extracted core), and F = 9 is the 2 kHz code. Code 0 keeps one unit on, so the channel is never dead. Q = 8/(Q+1) for Q codes 0 to 15 (Q = 8 at code 0, Q = 1 at code 7, Q = 0.5 at code 15), independent of F to first order. The peak gain at bp equals Q; VOUT has the buffer's loss of about 1.1 dB after it.
+f0 is linear in the f0 code, f0 = (F+1) x about 200 Hz at tt (199.6 Hz at F = 0, 2009.4 Hz at F = 9 and 13056 Hz at F = 63 from the tune and bp benches of the signoff run under Results, extracted core), and F = 9 is the 2 kHz code. Code 0 keeps one unit on, so the channel is never dead. Q = 8/(Q+1) for Q codes 0 to 15 (Q = 8 at code 0, Q = 1 at code 7, Q = 0.5 at code 15). At the 2 kHz code Q follows 8/(Q+1) within 10 % at every corner (q_law under Results, against 8/(Q+1) times Q at code 7); toward the highest f0 codes it rises above the law at the high-Q codes, such as Q code 0. The peak gain at bp equals Q; VOUT has the buffer's loss of about 1.1 dB after it.
 
 The damping stage is sized for 1.5 to 126.5 nA. Codes with (F+1)(Q+1) below 7 or above 512 put its current outside that range, where its diodes and headroom are not guaranteed at the corners. Every Q code is inside the range at the 2 kHz code, and Q code 7 is inside it at every f0 code.
 
@@ -108,7 +108,7 @@ The table below is written by `doc/results.py` from the `signoff run` of every c
 | f0dac_linearity, all 64 codes | at most 0.5 LSB | 0.2318 LSB | ff_hot | schematic | met at all five corners |
 | qdac_linearity, all 16 codes | at most 0.5 LSB | 0.3688 LSB | ss_hot | schematic | met at all five corners |
 | q_sweep_mismatch, 30 samples over Q codes 0, 7, 15 | at most 5 % | 2.830 % | tt sample 22 | extracted core | met |
-| q_law, Q against 8/(code+1) | at most 10 % | 5.949 % | ff_cold | extracted core | met at all five corners |
+| q_law, Q against 8/(code+1) times Q at code 7 | at most 10 % | 5.949 % | ff_cold | extracted core | met at all five corners |
 | model_q, model's Q against transistors | at most 3 % | 2.138 % | ss_cold | model | met at all five corners |
 | model_gain, model's peak gain against transistors | at most 0.5 dB | 0.1670 dB | ss_cold | model | met at all five corners |
 | model_f0_typical, the model's 2 kHz code | 1800 to 2200 Hz | 2008.0 Hz | tt | model | met |

@@ -52,7 +52,7 @@ Each stage's gm is IB/(2 n UT) in weak inversion, and the f0 DAC gives each inte
     f0 = (F + 1) Iu / (4 pi n UT C)  = (F + 1) x about 200 Hz at tt
     Q  = 8/(Q + 1)
 
-with Iu = 1.94 nA from IREF = 50 nA (the model bench's DAC sweep at tt, schematic DACs), n = 1.28 and C = 23 pF at tt. F = 9 is the 2 kHz code and code 0 keeps one unit on, so the channel is never off. Q code 0 gives Q = 8, code 7 gives Q = 1 and code 15 gives Q = 0.5; the Q DAC copies the same current, so Q does not depend on F or on the corner to first order. The peak gain at bp equals Q, and VOUT follows bp through the buffer's gain of about 0.88 (-1.1 dB).
+with Iu = 1.94 nA from IREF = 50 nA (the model bench's DAC sweep at tt, schematic DACs), n = 1.28 and C = 23 pF at tt. F = 9 is the 2 kHz code and code 0 keeps one unit on, so the channel is never off. Q code 0 gives Q = 8, code 7 gives Q = 1 and code 15 gives Q = 0.5. At the 2 kHz code Q follows 8/(Q+1) within 10 % at every corner (the departure of Q under Electrical characteristics); toward the highest f0 codes it rises above the law at the high-Q codes, such as Q code 0. Part of that rise is the Q DAC's loss of gain at F = 63 (design notes). The peak gain at bp equals Q, and VOUT follows bp through the buffer's gain of about 0.88 (-1.1 dB).
 
 f0 follows 1/(n UT C) over the corners: it is lowest at ss_hot and highest at ff_cold for a given code. The channel is untrimmed.
 
@@ -69,7 +69,7 @@ Every figure comes from `.ci/run` on a clean clone of commit 3a1805d (23 min 49 
 | f0 at the lowest code | F = 0 | 158.2 Hz (ss_hot) | 199.6 Hz | 239.7 Hz (ff_cold) | at most 500 Hz | extracted |
 | f0 at the highest code | F = 63 | 10337 Hz (ss_hot) | 13056 Hz | 15904 Hz (ff_cold) | at least 8000 Hz | extracted |
 | Q at the top setting | Q code 0, F = 9 | 8.21 (ss_cold) | 8.35 | 8.56 (ff_cold) | at least 3.4 | extracted |
-| Departure of Q from 8/(Q+1) | all 16 Q codes, F = 9 | 3.84 % (ss_cold) | 4.88 % | 5.95 % (ff_cold) | at most 10 % | extracted |
+| Departure of Q from 8/(Q+1) | all 16 Q codes, F = 9, against 8/(Q+1) times Q at code 7 | 3.84 % (ss_cold) | 4.88 % | 5.95 % (ff_cold) | at most 10 % | extracted |
 | Spread of f0 over the Q codes | all 16 Q codes, F = 9 | 0.19 % (ss_hot) | 0.21 % | 0.92 % (ss_cold) | at most 5 % | extracted |
 | Gain VOUT/VIN at 2 kHz | 30 mVpp, F = 9, Q code 7, from a supply ramp | -2.23 dB (ss_hot) | -1.19 dB | -1.02 dB (ff_hot) | -4 to 2 dB | extracted |
 | VOUT below VCM | DC, F = 9, Q code 7 | 0.141 V (ff_hot) | 0.182 V | 0.216 V (ss_cold) |  | extracted |
